@@ -1,0 +1,247 @@
+=============
+Design review
+=============
+
+1 Purpose
+=========
+
+This document lists the failure cases found in the design reviews of the lcosc primitives and the
+2.4 GHz VCO, with the severity of each, the fix adopted in the design and the test or run that
+covers it.
+
+Findings R1 to R8 and M1 to M10 come from the review of the architecture document, made before any
+design work. Findings S1 and S2 come from a second review. A serious finding would break a binding
+row, the sign-off or the CI budget if it were left as found. A minor finding has a local fix, or it
+is accepted and recorded.
+
+The cover of a finding is either a test or run that exists now, or the step of the work order (the
+architecture document, section 12) that will build it. Each item that is not built yet is also a row
+of ``signoff/pending`` under the key prefix ``lcosc:``.
+
+Steps 1 and 2 build the primitive cells and the band tiling table, step 3 the spiral library, and
+steps 5 and 6 the VCO schematic and layout. Step 7 adds mismatch, the remaining faults and pushing
+in both directions, and step 8 adds phase noise.
+
+Four findings are covered now, in full or in part, by the first step (R6, M1, M5 and M6). All others
+wait for the steps named in their rows.
+
+2 Serious findings
+==================
+
+The findings that would break a binding row, the sign-off or the CI budget are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 Coverage with the first VTUNE window
+     - Over the first window of 0.20 V to 0.88 V one npn13G2 (Nx = 10) moves only from 18.17 fF to
+       17.26 fF (5 %). Behind a coupling capacitor of five times the varactor a band tunes by about
+       1 %, and eight bands reach 7 % to 8 % against the 14.4 % that the ISM band and the corner
+       shift need. The bands then leave gaps of about 17 MHz, or the chain misses the band at ss_hot
+       and ff_cold.
+     - Serious
+     - The VTUNE window is 0 V to 1.08 V (about 8 % per device) and was set before the limits were
+       locked. The coupling capacitor is at least ten times the varactor. The sizing code prints the
+       band tiling table (band width at least 1.1 times the step at the five corners and the
+       crossings), and the VCO layout starts only when it closes. After three recorded attempts that
+       fail, the coverage rows are recorded as out of reach with the analysis. A first estimate
+       closes with about 50 MHz of margin at both edges (the architecture document, section 2.4).
+     - Tiling table and its tests (step 2). Cover bench on the schematic at five corners (step 5).
+   * - R2 Varactor change across corners
+     - Temperature adds to the junction corner. The change per device over the window is 0.91 fF at
+       tt, but 0.68 fF at ff_cold and 1.34 fF at ss_hot. A band sized to meet its step at tt covers
+       only 0.84 of it at ff_cold.
+     - Serious
+     - The tiling table takes C(V) from the kit models at the temperature of each corner. The step
+       is sized against the band width at ff_cold.
+     - Corner characterisation of the varactor array (step 2). Cover bench at ff_cold (step 5).
+   * - R3 Spiral LVS and model pins
+     - The kit LVS deck reads TopMetal2 and TopMetal1 inside IND as one core that must touch LB and
+       LC. A Metal5 underpass cuts that core, and either no inductor is extracted or nr_r and d come
+       out wrong (108 um instead of 132 um for three turns). A three-pin subcircuit without
+       parameters cannot stand in for the kit inductor3 (pins LA LC LB B, sizes w, s, d and nr_r),
+       and ngspice stops with 'Mismatch: 0 formal but 4 actual params'.
+     - Serious
+     - Crossings run in TopMetal1 with the shunt broken at each crossing, as in the kit inductor3.
+       The model subcircuit carries the kit pins and parameters. A spiral that the deck cannot read
+       is mended in the generator and is not listed as a tool fault.
+     - signoff LVS of both schemes at two turn counts, and an ngspice run of a kit-style inductor3
+       instance on the model (step 3).
+   * - R4 Plain Magic extraction of the VCO
+     - A plain Magic run leaves one emitter of each npn13G2 unconnected and swaps le and we. signoff
+       mends this only in the extraction that it makes itself. A project netlist of about 200 HBTs
+       would then not match the schematic, and all VCO rows would end in error.
+     - Serious
+     - The VCO is signed off as three cells. vco_core is extracted by signoff, vco_spiral takes the
+       spiral model as its extracted netlist, and vco is checked whole for DRC and LVS with a
+       netlist joined from ``signoff extract`` of vco_core and the spiral netlist. Benches
+       instantiate vco_core and vco_spiral.
+     - ``signoff run signoff/vco.toml --only lvs,pex`` and a test that all emitters of the pair and
+       the varactor are connected (step 6).
+   * - R5 Layout faults reaching a spec row
+     - signoff simulates a supplied extracted netlist only when it matches the schematic.
+       bank_unit_short and varactor_strap_open change only the layout. Their rows then end in error
+       instead of failing, which is not a catch. A short in a bit-2 unit removes only code 0, which
+       can pass where the top band has margin.
+     - Serious
+     - Benches run on vco_core, whose netlist signoff writes even when LVS fails. Each [[fault]]
+       entry has a build command that remakes the GDS. bank_unit_short shorts the bit-0 unit, which
+       removes every other band.
+     - Faults check of ``signoff run signoff/vco.toml`` (step 7).
+   * - R6 CI time of the transients
+     - The CI budget counted 3 s per transient. A 40 ns transient of the schematic with 90 varactor
+       devices per side at a 2 ps step took 48 s on one core, and a 10 ps step moved the frequency
+       by 0.6 %. The rows needed about 860 such runs, about 690 core minutes against a CI limit of
+       60 minutes.
+     - Serious
+     - ngspice work is budgeted in core minutes per bench. Transients are 15 ns after a kick, cover
+       stops once the chain passes both edges, idd comes from operating points, mismatch runs on the
+       chain ends only, and each fault runs on its cheapest row. The time per transient is measured
+       on the extracted cells, and the budget is refitted to it.
+     - ``make test`` (the CI command) prints the wall time and core count of each ``signoff run``
+       (now). The core-minute budget per bench and the time of one transient on the extracted cells
+       follow in step 6.
+   * - R7 trnoise estimate in CI
+     - A jitter record at 1 MHz offset needs a transient of several microseconds, about 100 core
+       minutes per corner. Five corners run far past the 30 minute run limit.
+     - Serious
+     - The pnoise row is the Leeson estimate at the five corners. The trnoise oscillator run is a
+       study at tt outside CI, and its static test against .noise runs in CI.
+     - Static trnoise test and a timed study run (step 8).
+   * - R8 Direction of supply pushing
+     - Because each alter run starts from a fresh operating point, runs with VDD falling repeat the
+       runs with VDD rising bit for bit. The VDD step reaches the varactor base through the coupling
+       capacitor with a time constant near 100 ns, and the direction can change the frequency.
+     - Serious
+     - The push row keeps separate runs for the static figure at codes 0 and 7. A project check runs
+       one transient at tt with VDD as a staircase up and down, each step at least five bias time
+       constants long, and compares the two directions with each other and with the static figure.
+     - Push bench, and the staircase check with its tests of unequal up and down tables (step 7).
+
+3 Minor findings
+================
+
+The findings with a local fix, or accepted with a record, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1 IBIAS with EN low
+     - With the enable switch open, the ideal current source of the bench found no path and drove
+       IBIAS to 6.7 V to 11 V.
+     - Minor
+     - The reference diode stays on IBIAS at all times, and EN switches the gate line.
+     - The tail_mirror primitive has its reference diode on port IREF and the output gate on a
+       separate port GATE, so the enable switch can sit between them (step 1). The switch is built
+       in step 5.
+   * - M2 Bank pull-up current
+     - At code 7 the 14 pull-up resistors draw 14 VDD/R, which the 5 mA supply budget did not count.
+     - Minor
+     - The pull-ups are fed from the inverse of the bit, and no static current flows while the bit
+       is on.
+     - Bank unit (step 2) and the idd bench at all eight codes (step 5).
+   * - M3 Push at one code only
+     - Code 0 is the worst case for pushing, because all units are off and their junctions are
+       biased from VDD. The first push row measured one code only.
+     - Minor
+     - Pushing is measured at codes 0 and 7.
+     - Push bench (step 5).
+   * - M4 Mismatch row naming
+     - The mismatch rows read cover figures, while the mismatch runs were made by a separate mc
+       bench.
+     - Minor
+     - The mismatch rows read mc figures (mc.span_low_ghz, mc.span_high_ghz and mc.f_centre_ghz).
+     - The mc bench (step 7).
+   * - M5 Magic resistance on bipolar cells
+     - Resistance extraction by Magic (parasitics = "rc") can fail on a cell that holds no MOS
+       device.
+     - Minor
+     - The pair and the varactor array are extracted with parasitics = "c".
+     - The hbt_pair cells in signoff/primitives.toml use parasitics = "c" (now). The varactor array
+       follows in step 2.
+   * - M6 Tail headroom
+     - At ss and -40 C the tail gives 2.54 mA at 0.15 V against 3.12 mA at 0.6 V, and a wider device
+       does not recover the loss.
+     - Minor
+     - The sizing code takes the tail current at ss_cold.
+     - The tail_mirror bench (benches/tail_mirror.sp) measures the ratio error at an output Vds of
+       0.15 V and 0.6 V at the five corners, ss_cold included (step 1). The sizing follows in
+       step 5.
+   * - M7 Squegging and start-up
+     - A squegging envelope can pass 90 % early and fall back, which would read as a fast start.
+     - Minor
+     - startup_ns is the time after which the envelope stays above 90 %. The core bench prints the
+       envelope ripple after settling.
+     - Core bench (step 5).
+   * - M8 Probe of inner nets
+     - signoff reaches only labelled nets in a layout, and the Vce probe cannot find the tail node
+       unless it is labelled in the top cell.
+     - Minor
+     - The nets that a bench probes (the tail node, the bases) are labelled in the top cell of
+       vco_core.
+     - VCO layout (step 6).
+   * - M9 Phase noise margin
+     - With a loaded Q of 6.5 the Leeson estimate gives -113.2 dBc/Hz at 27 C and -112.0 dBc/Hz at
+       125 C, which leaves no margin on the -112 dBc/Hz limit.
+     - Minor
+     - None in the circuit, because the row is a stretch row. It is recorded as tight.
+     - Pnoise bench (step 8).
+   * - M10 tail_half reach
+     - Start-up has a wide margin, and only the swing row can catch a tail current cut in half.
+     - Minor
+     - None. The design is not made weaker to catch the fault. A fault that is not caught stays in
+       the pending list with its figures.
+     - The tail_half fault entry (step 7).
+
+4 Second review
+===============
+
+The two findings of the second review concern the tank inductance and loss that the spiral model
+does not yet carry. Neither fix is built yet. Both rules are to be stated in the description of the
+spiral model (the architecture document, section 3.2), and each stands as a pending row until it is
+built. Both findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 Tank lead inductance
+     - The leads from the spiral to the tank capacitors lie in vco_core, where Magic extracts only R
+       and C. The spiral model holds the inductance of the spiral alone. A lead pair of about 130 um
+       at about 0.8 nH/mm adds about 0.1 nH to a tank of 2.5 nH (4 % in L), which lowers the
+       frequency by about 49 MHz. A span_high of 2.50 GHz simulated at ss_hot can then be about
+       2.45 GHz in silicon. The check of frequency against LC uses the same L and cannot show the error.
+     - Serious
+     - The spiral generator computes the inductance of the drawn leads up to the capacitors and adds
+       it to the spiral subcircuit. The tiling table closes with the total L at both ends of a
+       stated error band.
+     - Lead inductance in the model (step 3). Tiling with the total L and the drawn leads (steps 5
+       and 6).
+   * - S2 Spiral resistance and temperature
+     - Plain ngspice resistors keep one value at all corners, while the resistance of aluminium
+       rises by about 0.39 %/K (38 % at 125 C, about 25 % at 2.44 GHz with the skin depth counted).
+       With an inductor Q of 12 and the other losses at a Q of 15, the bench sees a loaded Q of 6.7
+       where silicon has about 5.9. A swing of 0.44 Vpp simulated at ss_hot is then about 0.39 Vpp
+       in silicon and fails the 0.4 Vpp row.
+     - Serious
+     - The spiral resistors carry the temperature coefficient of the metal, including the change of
+       skin depth. Q at 125 C is compared with a hand calculation.
+     - Spiral model and its Q check at 125 C (step 3).

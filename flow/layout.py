@@ -1,0 +1,29 @@
+# ============================================================================
+# layout.py                   klayout -zz -r entry: writes the cells' GDS
+# ============================================================================
+# Run as: klayout -zz -r flow/layout.py -rd out=build/gds [-rd cells="a b"]
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+root = Path(__file__).resolve().parent.parent if "__file__" in dir() else Path.cwd()
+sys.path.insert(0, str(Path.cwd()))
+
+from lcosc.primitives import SIZES
+from lcosc.primitives.layout import draw
+
+out = Path(globals().get("out", "build/gds"))
+names = globals().get("cells", "").split() or list(SIZES)
+out.mkdir(parents=True, exist_ok=True)
+
+for name in names:
+    if name not in SIZES:
+        sys.exit(f"layout: no cell named {name!r}")
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = draw(layout, SIZES[name])
+    layout.write(str(out / f"{name}.gds"))
+    print(f"layout: {out / name}.gds  {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")

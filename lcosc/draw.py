@@ -1,0 +1,119 @@
+# ============================================================================
+# draw.py                     klayout.db drawing helpers for SG13G2
+# ============================================================================
+
+import klayout.db as db
+
+from . import kit
+
+GRID = 5   # drawing grid, nm
+
+
+class Canvas:
+    """A cell being drawn, with the kit's layers and a few shape makers (nm)."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, x1, y1, x2, y2):
+        # grown outward onto the 5 nm drawing grid
+        x1, x2 = sorted((int(round(x1)), int(round(x2))))
+        y1, y2 = sorted((int(round(y1)), int(round(y2))))
+        x1, y1 = GRID * (x1 // GRID), GRID * (y1 // GRID)
+        x2, y2 = -GRID * (-x2 // GRID), -GRID * (-y2 // GRID)
+        self.cell.shapes(self.layer(spec)).insert(db.Box(x1, y1, x2, y2))
+
+    def text(self, spec, string, x, y):
+        self.cell.shapes(self.layer(spec)).insert(db.Text(string, db.Trans(int(x), int(y))))
+
+    def place(self, pcell, x, y, mirror=False):
+        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, int(x), int(y))
+        self.cell.insert(db.CellInstArray(pcell.cell_index(), trans))
+
+    def pcell(self, name, params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"SG13_dev has no PCell {name}; is KLAYOUT_PATH set?")
+        return cell
+
+    # ------------------------------------------------------------------------
+    # Cut arrays
+    # ------------------------------------------------------------------------
+
+    def cuts(self, spec, x1, y1, x2, y2, size, space, margin, margin_y=None):
+        """Fill a rectangle with square cuts, each at least margin inside it."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        margin_y = margin if margin_y is None else margin_y
+        placed = 0
+        nx = int((x2 - x1 - 2 * margin + space) // (size + space))
+        ny = int((y2 - y1 - 2 * margin_y + space) // (size + space))
+        if nx < 1 or ny < 1:
+            raise RuntimeError(f"no room for a cut of {spec} in ({x1},{y1};{x2},{y2})")
+        span_x = nx * size + (nx - 1) * space
+        span_y = ny * size + (ny - 1) * space
+        x0 = -GRID * ((span_x - x1 - x2) // (2 * GRID))
+        y0 = -GRID * ((span_y - y1 - y2) // (2 * GRID))
+        for i in range(nx):
+            for j in range(ny):
+                x = x0 + i * (size + space)
+                y = y0 + j * (size + space)
+                self.box(spec, x, y, x + size, y + size)
+                placed += 1
+        return placed
+
+    def via1(self, x1, y1, x2, y2, margin_y=60):
+        """Metal1 and Metal2 over the rectangle, joined by a Via1 array."""
+        self.box(kit.METAL1, x1, y1, x2, y2)
+        self.box(kit.METAL2, x1, y1, x2, y2)
+        return self.cuts(kit.VIA1, x1, y1, x2, y2, kit.VIA_SIZE, kit.VIA_SPACE, 60, margin_y)
+
+    def via2(self, x1, y1, x2, y2, margin_y=60):
+        self.box(kit.METAL2, x1, y1, x2, y2)
+        self.box(kit.METAL3, x1, y1, x2, y2)
+        return self.cuts(kit.VIA2, x1, y1, x2, y2, kit.VIA_SIZE, kit.VIA_SPACE, 60, margin_y)
+
+    def via3(self, x1, y1, x2, y2, margin_y=60):
+        self.box(kit.METAL3, x1, y1, x2, y2)
+        self.box(kit.METAL4, x1, y1, x2, y2)
+        return self.cuts(kit.VIA3, x1, y1, x2, y2, kit.VIA_SIZE, kit.VIA_SPACE, 60, margin_y)
+
+    def stack(self, top, x1, y1, x2, y2, margin_y=60):
+        """Via stack from Metal1 up to Metal2, 3 or 4 over one rectangle."""
+        self.via1(x1, y1, x2, y2, margin_y)
+        if top >= 3:
+            self.via2(x1, y1, x2, y2, margin_y)
+        if top >= 4:
+            self.via3(x1, y1, x2, y2, margin_y)
+
+    # ------------------------------------------------------------------------
+    # Substrate ties
+    # ------------------------------------------------------------------------
+
+    def ptap_strip(self, x1, y1, x2, y2, cut_box=None):
+        """A p+ substrate tie: Activ in pSD with contacts and Metal1."""
+        self.box(kit.ACTIV, x1, y1, x2, y2)
+        self.box(kit.PSD, x1 - 100, y1 - 100, x2 + 100, y2 + 100)
+        self.box(kit.METAL1, x1, y1, x2, y2)
+        cx1, cy1, cx2, cy2 = cut_box or (x1, y1, x2, y2)
+        self.cuts(kit.CONT, cx1, cy1, cx2, cy2, kit.CONT_SIZE, kit.CONT_SPACE + 20,
+                  kit.CONT_ACTIV_ENC + 10)
+
+    def ptap_ring(self, x1, y1, x2, y2, width):
+        """A closed p+ ring whose outer edge is the rectangle."""
+        # side contacts kept clear of the corner contacts
+        inner1, inner2 = y1 + width + 200, y2 - width - 200
+        self.ptap_strip(x1, y1, x2, y1 + width)
+        self.ptap_strip(x1, y2 - width, x2, y2)
+        self.ptap_strip(x1, y1 + width, x1 + width, y2 - width, (x1, inner1, x1 + width, inner2))
+        self.ptap_strip(x2 - width, y1 + width, x2, y2 - width, (x2 - width, inner1, x2, inner2))
+
+
+def shapes_of(layout, cell, spec):
+    """Merged shapes of one layer in a cell and its children, as boxes."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+    return [polygon.bbox() for polygon in region.merged().each()]

@@ -1,0 +1,67 @@
+# ============================================================================
+# kit.py                      IHP SG13G2 names, layers and rules
+# ============================================================================
+
+import os
+from pathlib import Path
+
+# ----------------------------------------------------------------------------
+# Kit location
+# ----------------------------------------------------------------------------
+
+KIT_NAME = "ihp-sg13g2"
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / KIT_NAME
+    if not path.is_dir():
+        raise RuntimeError(f"kit {KIT_NAME} not found under {root}")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+
+ACTIV      = (1, 0)
+GATPOLY    = (5, 0)
+CONT       = (6, 0)
+METAL1     = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TXT = (8, 25)
+PSD        = (14, 0)
+VIA1       = (19, 0)
+METAL2     = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TXT = (10, 25)
+VIA2       = (29, 0)
+METAL3     = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TXT = (30, 25)
+VIA3       = (49, 0)
+METAL4     = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TXT = (50, 25)
+
+# ----------------------------------------------------------------------------
+# Rules used by the generators (nm)
+# ----------------------------------------------------------------------------
+
+CONT_SIZE        = 160
+CONT_SPACE       = 180
+CONT_ACTIV_ENC   = 70
+METAL1_MIN_WIDTH = 160
+METAL_MIN_SPACE  = 210
+VIA_SIZE         = 190
+VIA_SPACE        = 220
+
+# ----------------------------------------------------------------------------
+# Device limits
+# ----------------------------------------------------------------------------
+
+NMOS_MIN_W_UM = 0.15
+NMOS_MIN_L_UM = 0.13
+NPN13G2_MAX_NX = 10

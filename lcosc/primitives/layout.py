@@ -1,0 +1,198 @@
+# ============================================================================
+# layout.py                   klayout.db generators of the primitive cells
+# ============================================================================
+
+import klayout.db as db
+
+from .. import kit
+from ..draw import Canvas, shapes_of
+from .params import HbtPair, TailMirror
+
+ROUTE = 600   # width of signal routes, nm
+
+
+# ----------------------------------------------------------------------------
+# Cross-coupled HBT pair
+# ----------------------------------------------------------------------------
+
+def hbt_pair(layout, p: HbtPair):
+    cell = layout.create_cell(p.name)
+    c = Canvas(layout, cell)
+    npn = c.pcell("npn13G2", {"Nx": p.nx})
+
+    # terminals of one device: collector bar above the base bar, emitter on Metal2
+    bars = sorted(shapes_of(layout, npn, kit.METAL1_PIN), key=lambda b: b.bottom)
+    base, coll = bars[0], bars[-1]
+    emit = shapes_of(layout, npn, kit.METAL2_PIN)[0]
+    emit_m2 = max(shapes_of(layout, npn, kit.METAL2), key=lambda b: b.width())
+    ring = max(shapes_of(layout, npn, kit.ACTIV), key=lambda b: b.width() * b.height())
+    ring_w = 500
+    pitch = ring.width() - ring_w
+
+    # row: dummy, q1, q2, dummy; neighbours share one side of the pcell ring
+    origin = [i * pitch for i in range(4)]
+    for x in origin:
+        c.place(npn, x, 0)
+
+    # contacts and Metal1 on the shared ring, which is the substrate tie
+    left, right = origin[0] + ring.left, origin[3] + ring.right
+    bottom, top = ring.bottom, ring.top
+    c.box(kit.METAL1, left, bottom, right, bottom + ring_w)
+    c.box(kit.METAL1, left, top - ring_w, right, top)
+    c.cuts(kit.CONT, left, bottom, right, bottom + ring_w, kit.CONT_SIZE, 200, 170)
+    c.cuts(kit.CONT, left, top - ring_w, right, top, kit.CONT_SIZE, 200, 170)
+    for i in range(5):
+        x = (origin[i] if i < 4 else origin[3] + pitch) + ring.left
+        c.box(kit.METAL1, x, bottom, x + ring_w, top)
+        c.cuts(kit.CONT, x, bottom + ring_w + 200, x + ring_w, top - ring_w - 200,
+               kit.CONT_SIZE, 200, 170)
+
+    # dummies: collector, base and emitter to the outer ring side
+    for i, side in ((0, -1), (3, 1)):
+        x0 = origin[i]
+        if side < 0:
+            ring_in, ring_out = x0 + ring.left + ring_w, x0 + ring.left
+            bar_end = x0 + coll.left
+        else:
+            ring_in, ring_out = x0 + ring.right - ring_w, x0 + ring.right
+            bar_end = x0 + coll.right
+        c.box(kit.METAL1, bar_end, coll.bottom, ring_in, coll.top)
+        c.box(kit.METAL1, bar_end, base.bottom, ring_in, base.top)
+        c.box(kit.METAL2, x0 + (emit_m2.left if side < 0 else emit_m2.right),
+              emit.bottom, ring_out, emit.top)
+        c.via1(min(ring_in, ring_out), emit.bottom, max(ring_in, ring_out), emit.top)
+
+    # emitters of q1 and q2 joined on Metal2 as TAIL
+    q1, q2 = origin[1], origin[2]
+    c.box(kit.METAL2, q1 + emit_m2.right - 100, emit_m2.bottom, q2 + emit_m2.left + 100, emit_m2.top)
+
+    # cross-coupling: CP (q1 collector, q2 base) on Metal3, CN (q2 collector, q1 base) on Metal4
+    xc = (coll.left + coll.right) // 2
+    dx = 1500
+    pad = 350
+    y_coll = (coll.bottom + coll.top) // 2
+    y_base = (base.bottom + base.top) // 2
+    half = ROUTE // 2
+
+    # a bar is 240 nm high: the cuts keep their end margins along x
+    def pad_box(x, y_bar, bar):
+        return (x - pad, bar.bottom, x + pad, bar.top, 25)
+
+    cp_top, cp_bot = q1 + xc + dx, q2 + xc + dx
+    c.stack(3, *pad_box(cp_top, y_coll, coll))
+    c.stack(3, *pad_box(cp_bot, y_base, base))
+    c.box(kit.METAL3, cp_top - half, y_base - half, cp_top + half, coll.top)
+    c.box(kit.METAL3, cp_top - half, y_base - half, cp_bot + half, y_base + half)
+
+    cn_top, cn_bot = q2 + xc - dx, q1 + xc - dx
+    c.stack(4, *pad_box(cn_top, y_coll, coll))
+    c.stack(4, *pad_box(cn_bot, y_base, base))
+    c.box(kit.METAL4, cn_top - half, y_base - half, cn_top + half, coll.top)
+    c.box(kit.METAL4, cn_bot - half, y_base - half, cn_top + half, y_base + half)
+
+    # port labels
+    c.text(kit.METAL3_TXT, "CP", (cp_top + cp_bot) // 2, y_base)
+    c.text(kit.METAL4_TXT, "CN", (cn_top + cn_bot) // 2, y_base)
+    c.text(kit.METAL2_TXT, "TAIL", (q1 + emit_m2.right + q2 + emit_m2.left) // 2,
+           (emit.bottom + emit.top) // 2)
+    c.text(kit.METAL1_TXT, "VSS", left + ring_w // 2, (bottom + top) // 2)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Common-centroid tail mirror
+# ----------------------------------------------------------------------------
+
+BUS       = 1000   # bus width
+BUS_GAP   = 600    # space between buses
+UNIT_GAP  = 700    # Activ to Activ between units
+RING_W    = 1000
+RING_GAP  = 1500
+
+
+def tail_mirror(layout, p: TailMirror):
+    cell = layout.create_cell(p.name)
+    c = Canvas(layout, cell)
+    unit = c.pcell("nmos", {"w": f"{p.unit_w_um}u", "l": f"{p.l_um}u", "ng": str(p.unit_ng)})
+
+    activ = shapes_of(layout, unit, kit.ACTIV)[0]
+    strips = sorted(shapes_of(layout, unit, kit.METAL1), key=lambda b: b.left)
+    gates = sorted(shapes_of(layout, unit, kit.GATPOLY), key=lambda b: b.left)
+    if len(strips) != p.unit_ng + 1 or len(gates) != p.unit_ng:
+        raise RuntimeError(f"{p.name}: nmos pcell gave {len(strips)} strips and {len(gates)} gates")
+    finger = activ.height()
+    pitch = activ.width() + UNIT_GAP
+    pattern = p.pattern()
+    x_end = len(pattern) * pitch - UNIT_GAP
+
+    # bus centre lines: drains and sources below the row, gates above
+    y_iref_d = -(BUS_GAP + BUS // 2) - 300
+    y_out = y_iref_d - BUS - BUS_GAP
+    y_vss = y_out - BUS - BUS_GAP
+    gate_bar = (finger + 100, finger + 540)
+    gate_m1 = (finger + 210, finger + 470)
+    y_iref_g = gate_bar[1] + BUS_GAP + BUS // 2 + 300
+    y_gate = y_iref_g + BUS + BUS_GAP
+    bus_y = {"IREF": y_iref_d, "OUT": y_out, "VSS": y_vss}
+
+    for i, kind in enumerate(pattern):
+        x0 = i * pitch - activ.left
+        c.place(unit, x0, 0)
+
+        # gate bar with contacts, on Metal1
+        g1, g2 = x0 + gates[0].left, x0 + gates[-1].right
+        c.box(kit.GATPOLY, g1, gate_bar[0], g2, gate_bar[1])
+        m1_left = x0 + strips[0].left if kind == "D" else g1
+        c.box(kit.METAL1, m1_left, gate_m1[0], g2, gate_m1[1])
+        c.cuts(kit.CONT, g1, gate_m1[0], g2, gate_m1[1], kit.CONT_SIZE, 200, 50)
+
+        # sources to VSS, drains to the unit's drain bus
+        drain = {"A": "IREF", "B": "OUT", "D": "VSS"}[kind]
+        for k, strip in enumerate(strips):
+            net = "VSS" if k % 2 == 0 else drain
+            y = bus_y[net]
+            sx1, sx2 = x0 + strip.left, x0 + strip.right
+            c.box(kit.METAL1, sx1, y - BUS // 2 + 60, sx2, 0)
+            xm = (sx1 + sx2) // 2
+            c.via1(xm - 155, y - BUS // 2 + 60, xm + 155, y + BUS // 2 - 60)
+
+        # gate to its bus: A to the IREF gate bus, B to GATE, a dummy to its own sources
+        xm = (g1 + g2) // 2
+        if kind == "D":
+            c.box(kit.METAL1, x0 + strips[0].left, 0, x0 + strips[0].right, gate_m1[1])
+        else:
+            y = y_iref_g if kind == "A" else y_gate
+            c.box(kit.METAL1, xm - 155, gate_m1[0], xm + 155, y + BUS // 2 - 60)
+            c.via1(xm - 155, y - BUS // 2 + 60, xm + 155, y + BUS // 2 - 60)
+
+    # buses on Metal2
+    bus_left = -RING_GAP // 2
+    connector = x_end + RING_GAP // 2
+    for y in (y_out, y_gate):
+        c.box(kit.METAL2, bus_left, y - BUS // 2, x_end, y + BUS // 2)
+    for y in (y_iref_d, y_iref_g):
+        c.box(kit.METAL2, bus_left, y - BUS // 2, connector + BUS // 2, y + BUS // 2)
+    c.box(kit.METAL2, connector - BUS // 2, y_iref_d, connector + BUS // 2, y_iref_g)
+
+    # substrate ring, VSS bus landed on its left side
+    rx1 = -RING_GAP - RING_W - activ.width()
+    rx2 = connector + BUS // 2 + RING_GAP + RING_W
+    ry1 = y_vss - BUS // 2 - RING_GAP - RING_W
+    ry2 = y_gate + BUS // 2 + RING_GAP + RING_W
+    c.ptap_ring(rx1, ry1, rx2, ry2, RING_W)
+    c.box(kit.METAL2, rx1, y_vss - BUS // 2, x_end, y_vss + BUS // 2)
+    c.via1(rx1, y_vss - BUS // 2, rx1 + RING_W, y_vss + BUS // 2)
+
+    # port labels
+    c.text(kit.METAL2_TXT, "IREF", bus_left + 200, y_iref_d)
+    c.text(kit.METAL2_TXT, "OUT", bus_left + 200, y_out)
+    c.text(kit.METAL2_TXT, "GATE", bus_left + 200, y_gate)
+    c.text(kit.METAL1_TXT, "VSS", rx1 + RING_W // 2, (ry1 + ry2) // 2)
+    return cell
+
+
+GENERATORS = {HbtPair: hbt_pair, TailMirror: tail_mirror}
+
+
+def draw(layout, p):
+    return GENERATORS[type(p)](layout, p)
