@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-root = Path(__file__).resolve().parent.parent if "__file__" in dir() else Path.cwd()
+# run from the project's root; KLayout's exit code is 1 only on an exception
 sys.path.insert(0, str(Path.cwd()))
 
 from lcosc.primitives import SIZES
@@ -20,7 +20,7 @@ out.mkdir(parents=True, exist_ok=True)
 
 for name in names:
     if name not in SIZES:
-        sys.exit(f"layout: no cell named {name!r}")
+        raise RuntimeError(f"layout: no cell named {name!r}")
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001

@@ -1,0 +1,81 @@
+# ============================================================================
+# Makefile                    build, sign-off and tests of lcosc
+# ============================================================================
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+export PDK          ?= ihp-sg13g2
+export PDK_ROOT     ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# hdl21 7.0.0 needs a Python older than 3.13
+PYTHON_BASE ?= $(shell for p in python3.11 python3.12 \
+                   $${PYENV_ROOT:-/root/.pyenv}/versions/3.11*/bin/python3.11 \
+                   $${PYENV_ROOT:-/root/.pyenv}/versions/3.12*/bin/python3.12; do \
+                   command -v $$p >/dev/null 2>&1 && { command -v $$p; break; }; done)
+VENV   := .venv
+PY     := $(VENV)/bin/python
+CELLS  := hbt_pair_nx4 hbt_pair_nx8 tail_mirror_1x8 tail_mirror_1x40
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=netlist/%.spice)
+
+.PHONY: all venv netlist layout build signoff-vco signoff-primitives test unit pending clean
+
+# ----------------------------------------------------------------------------
+# Main job: build from source and sign off the VCO
+# ----------------------------------------------------------------------------
+
+all: build signoff-vco
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	@test -n "$(PYTHON_BASE)" || { echo "make: no Python 3.11 or 3.12 found for hdl21"; exit 1; }
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+netlist: venv
+	$(PY) flow/netlist.py --out netlist $(CELLS)
+
+build/netlist/.done: venv $(wildcard lcosc/*.py lcosc/primitives/*.py) flow/netlist.py
+	$(PY) flow/netlist.py --out build/netlist $(CELLS)
+	touch $@
+
+layout:
+	klayout -zz -r flow/layout.py -rd out=build/gds -rd cells="$(CELLS)"
+
+build: build/netlist/.done layout
+
+# ----------------------------------------------------------------------------
+# Sign-off runs, timed
+# ----------------------------------------------------------------------------
+
+signoff-%:
+	@start=$$(date +%s); \
+	rc=0; signoff run signoff/$*.toml || rc=$$?; \
+	echo "signoff $*: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores, exit $$rc"; \
+	exit $$rc
+
+# ----------------------------------------------------------------------------
+# Tests: CI calls this
+# ----------------------------------------------------------------------------
+
+test: venv
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory unit build signoff-primitives signoff-vco pending; \
+	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"
+
+unit: venv
+	$(PY) -m pytest -q tests
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending | sed 's/^/  /'
+	@echo "$$(grep -c -v -E '^\s*(#|$$)' signoff/pending) open items"
+
+clean:
+	rm -rf build

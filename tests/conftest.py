@@ -1,0 +1,57 @@
+# ============================================================================
+# conftest.py                 shared fixtures of the tests
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+
+def kit_dir():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def run_ngspice(deck, folder):
+    """Run one deck in its own folder, one thread; return its 'name = value' lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_dir() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"^Error", log, re.M):
+        raise RuntimeError(f"ngspice failed in {folder}:\n{log[-2000:]}")
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", done.stdout, re.M):
+        figures[name] = float(value)
+    return figures
+
+
+def bench_on_schematic(bench, cells, corner="tt", temp=27, vdd=1.2):
+    """A bench deck as signoff would run it, on the schematic netlists at one corner."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    head = [
+        lines[0],
+        f".param vdd = {vdd}",
+        f".temp {temp}",
+        f".lib cornerHBT.lib hbt_{'typ' if corner == 'tt' else corner}",
+        f".lib cornerMOSlv.lib mos_{corner}",
+    ] + [f".include {ROOT / 'netlist' / cell}.spice" for cell in cells]
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return lambda deck, name="run": run_ngspice(deck, tmp_path / name)

@@ -1,0 +1,74 @@
+# ============================================================================
+# test_layout.py              layout generators run through KLayout
+# ============================================================================
+
+import json
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, kit_dir
+from lcosc.primitives import SIZES
+
+
+def klayout(*args):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    env = dict(os.environ, KLAYOUT_PATH=str(kit_dir() / "libs.tech/klayout"))
+    return subprocess.run(["klayout", "-zz", "-r", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    done = klayout("flow/layout.py", "-rd", f"out={out}")
+    assert done.returncode == 0, done.stdout + done.stderr
+    summaries = {}
+    for name in SIZES:
+        json_path = out / f"{name}.json"
+        done = klayout("tests/gds_summary.py", "-rd", f"gds={out / name}.gds", "-rd", f"out={json_path}")
+        assert done.returncode == 0, done.stdout + done.stderr
+        summaries[name] = json.loads(json_path.read_text())
+    return summaries
+
+
+def label_names(summary):
+    return {text for text, _, _ in summary["labels"]}
+
+
+@pytest.mark.parametrize("name", [n for n in SIZES if n.startswith("hbt_pair")])
+def test_pair_layout(built, name):
+    summary = built[name]
+    assert summary["name"] == name
+    assert summary["instances"] == {"npn13G2": 4}
+    assert label_names(summary) == {"CP", "CN", "TAIL", "VSS"}
+
+
+@pytest.mark.parametrize("name", [n for n in SIZES if n.startswith("tail_mirror")])
+def test_mirror_layout(built, name):
+    p = SIZES[name]
+    summary = built[name]
+    assert summary["instances"] == {"nmos": len(p.pattern())}
+    assert label_names(summary) == {"IREF", "GATE", "OUT", "VSS"}
+
+
+def test_larger_pair_is_wider(built):
+    assert built["hbt_pair_nx8"]["width_um"] > built["hbt_pair_nx4"]["width_um"]
+
+
+def test_unknown_cell_fails(tmp_path):
+    done = klayout("flow/layout.py", "-rd", f"out={tmp_path}", "-rd", "cells=nokit_cell")
+    assert done.returncode != 0
+    assert "no cell named" in done.stdout + done.stderr
+
+
+def test_missing_kit_pcells_fail(tmp_path):
+    env = dict(os.environ, KLAYOUT_PATH=str(tmp_path))
+    done = subprocess.run(["klayout", "-zz", "-r", "flow/layout.py", "-rd", f"out={tmp_path}",
+                           "-rd", "cells=hbt_pair_nx4"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0
+    assert not (tmp_path / "hbt_pair_nx4.gds").exists()

@@ -1,0 +1,108 @@
+# ============================================================================
+# test_params.py              parameter objects and their limits
+# ============================================================================
+
+import pytest
+
+from lcosc.primitives import SIZES, HbtPair, TailMirror
+from lcosc.primitives.params import ParameterError
+
+
+def mirror(**changes):
+    values = dict(name="t", n_ref=2, n_out=16, unit_w_um=40.0, unit_ng=8, l_um=1.0)
+    values.update(changes)
+    return TailMirror(**values)
+
+
+# ----------------------------------------------------------------------------
+# HBT pair
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("nx", [1, 10])
+def test_pair_nx_at_its_limits(nx):
+    assert HbtPair("p", nx=nx).nx == nx
+
+
+@pytest.mark.parametrize("nx", [0, 11, -1])
+def test_pair_nx_past_its_limits(nx):
+    with pytest.raises(ParameterError, match="outside the npn13G2 range"):
+        HbtPair("p", nx=nx)
+
+
+@pytest.mark.parametrize("nx", [4.0, "4", True, None])
+def test_pair_nx_not_a_whole_number(nx):
+    with pytest.raises(ParameterError, match="whole number"):
+        HbtPair("p", nx=nx)
+
+
+# ----------------------------------------------------------------------------
+# Tail mirror
+# ----------------------------------------------------------------------------
+
+def test_mirror_finger_at_kit_minimum():
+    assert mirror(unit_w_um=0.3, unit_ng=2).finger_w_um == pytest.approx(0.15)
+
+
+def test_mirror_finger_under_kit_minimum():
+    with pytest.raises(ParameterError, match="under the kit minimum"):
+        mirror(unit_w_um=0.28, unit_ng=2)
+
+
+def test_mirror_finger_off_grid():
+    with pytest.raises(ParameterError, match="multiple of 10 nm"):
+        mirror(unit_w_um=1.005, unit_ng=1)
+
+
+def test_mirror_length_limits():
+    assert mirror(l_um=0.13).l_um == 0.13
+    with pytest.raises(ParameterError, match="L = 0.12"):
+        mirror(l_um=0.12)
+
+
+@pytest.mark.parametrize("n_ref, n_out", [(1, 8), (2, 15), (3, 24)])
+def test_mirror_odd_units_cannot_form_abba(n_ref, n_out):
+    with pytest.raises(ParameterError, match="even number"):
+        mirror(n_ref=n_ref, n_out=n_out)
+
+
+def test_mirror_ratio_not_whole():
+    with pytest.raises(ParameterError, match="no whole multiple"):
+        mirror(n_ref=4, n_out=6)
+
+
+@pytest.mark.parametrize("field", ["n_ref", "n_out", "unit_ng"])
+def test_mirror_zero_count(field):
+    with pytest.raises(ParameterError, match=field):
+        mirror(**{field: 0})
+
+
+# ----------------------------------------------------------------------------
+# Common-centroid pattern
+# ----------------------------------------------------------------------------
+
+def centroid(pattern, kind):
+    places = [i for i, k in enumerate(pattern) if k == kind]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("n_ref, n_out", [(2, 16), (2, 80), (4, 16), (2, 2), (4, 4), (6, 18)])
+def test_pattern_is_common_centroid(n_ref, n_out):
+    pattern = mirror(n_ref=n_ref, n_out=n_out).pattern()
+    assert pattern[0] == pattern[-1] == "D"
+    assert pattern.count("A") == n_ref and pattern.count("B") == n_out
+    assert pattern == pattern[::-1]
+    assert centroid(pattern, "A") == centroid(pattern, "B")
+
+
+def test_pattern_abba():
+    assert "".join(mirror(n_ref=2, n_out=2).pattern()) == "DABBAD"
+    assert "".join(mirror(n_ref=2, n_out=16).pattern()) == "DBBBBABBBBBBBBABBBBD"
+
+
+def test_built_sizes():
+    assert SIZES["tail_mirror_1x8"].ratio == 8
+    assert SIZES["tail_mirror_1x40"].ratio == 40
+    assert SIZES["hbt_pair_nx4"].nx == 4 and SIZES["hbt_pair_nx8"].nx == 8
+    for p in SIZES.values():
+        if isinstance(p, TailMirror):
+            assert 0.5 <= p.l_um <= 1.0
