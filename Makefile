@@ -54,7 +54,7 @@ build: build/netlist/.done layout
 # Sign-off runs, timed
 # ----------------------------------------------------------------------------
 
-signoff-%:
+signoff-primitives signoff-vco: signoff-%:
 	@start=$$(date +%s); \
 	rc=0; signoff run signoff/$*.toml || rc=$$?; \
 	echo "signoff $*: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores, exit $$rc"; \
