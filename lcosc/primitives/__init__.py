@@ -2,6 +2,6 @@
 # __init__.py                 primitive cells of the oscillator
 # ============================================================================
 
-from .params import HbtPair, TailMirror, SIZES, size
+from .params import CapbankUnit, HbtPair, SIZES, TailMirror, VaractorArray, size
 
-__all__ = ["HbtPair", "TailMirror", "SIZES", "size"]
+__all__ = ["CapbankUnit", "HbtPair", "SIZES", "TailMirror", "VaractorArray", "size"]

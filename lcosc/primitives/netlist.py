@@ -8,7 +8,7 @@ import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21 import primitives as ihp
 
-from .params import HbtPair, TailMirror
+from .params import CapbankUnit, HbtPair, TailMirror, VaractorArray
 
 
 # ----------------------------------------------------------------------------
@@ -54,7 +54,52 @@ def tail_mirror(p: TailMirror) -> h.Module:
     return m
 
 
-GENERATORS = {HbtPair: hbt_pair, TailMirror: tail_mirror}
+def capbank_unit(p: CapbankUnit) -> h.Module:
+    m = h.Module(name=p.name)
+    for port in p.ports:
+        m.add(h.Port(name=port))
+    m.add(h.Signal(name="A"))
+    m.add(h.Signal(name="B"))
+    cap = ihp.CAP_CMIM(ihp.IhpCapParams(w=p.cap_w_um * µ, l=p.cap_w_um * µ, m=1))
+    switch = ihp.LV_NMOS(ihp.IhpMosParams(w=p.switch_w_um * µ, l=p.switch_l_um * µ,
+                                          ng=p.switch_ng, m=1))
+    pull = ihp.LV_NMOS(ihp.IhpMosParams(w=p.pull_w_um * µ, l=p.switch_l_um * µ, ng=1, m=1))
+    res = ihp.RPPD(ihp.IhpResParams(w=p.res_w_um * µ, l=p.res_l_um * µ, m=1))
+
+    # bottom plates on the tank side, so that their substrate capacitance stays off A and B
+    m.add(cap(p=m.A, n=m.P), name="ca")
+    m.add(cap(p=m.B, n=m.N), name="cb")
+    m.add(switch(d=m.A, g=m.BIT, s=m.B, b=m.VSS), name="msw")
+
+    # bit on: A and B pulled to VSS; bit off: pulled up from BITB, no current when on
+    m.add(pull(d=m.A, g=m.BIT, s=m.VSS, b=m.VSS), name="mpa")
+    m.add(pull(d=m.B, g=m.BIT, s=m.VSS, b=m.VSS), name="mpb")
+    m.add(res(p=m.A, n=m.BITB, b=m.VSS), name="ra")
+    m.add(res(p=m.B, n=m.BITB, b=m.VSS), name="rb")
+    return m
+
+
+def varactor_array(p: VaractorArray) -> h.Module:
+    m = h.Module(name=p.name)
+    for port in p.ports:
+        m.add(h.Port(name=port))
+    npn = ihp.NPN13G2(ihp.IhpHbtParams(Nx=p.nx))
+    couple = ihp.CAP_CMIM(ihp.IhpCapParams(w=p.couple_w_um * µ, l=p.couple_w_um * µ, m=1))
+    res = ihp.RPPD(ihp.IhpResParams(w=p.res_w_um * µ, l=p.res_l_um * µ, m=1))
+
+    for side, port in (("p", m.P), ("n", m.N)):
+        base = m.add(h.Signal(name=f"B{side.upper()}"))
+        m.add(couple(p=base, n=port), name=f"cc{side}")
+        m.add(res(p=base, n=m.VSS, b=m.VSS), name=f"rb{side}")
+
+        # base-collector junctions, emitter on the base; collectors at VTUNE
+        for k in range(p.n_per_side):
+            m.add(npn(c=m.VTUNE, b=base, e=base, bn=m.VSS), name=f"q{side}{k + 1}")
+    return m
+
+
+GENERATORS = {HbtPair: hbt_pair, TailMirror: tail_mirror,
+              CapbankUnit: capbank_unit, VaractorArray: varactor_array}
 
 
 # ----------------------------------------------------------------------------

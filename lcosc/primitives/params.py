@@ -106,6 +106,87 @@ class TailMirror:
 
 
 # ----------------------------------------------------------------------------
+# Band bank unit
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class CapbankUnit:
+    name:        str
+    cap_w_um:    float   # each cap_cmim, square
+    switch_w_um: float
+    switch_ng:   int
+    pull_w_um:   float   # the two pull-down devices
+    res_l_um:    float   # rppd pull-ups, 0.5 um wide
+
+    ports = ("P", "N", "BIT", "BITB", "VSS")
+    switch_l_um = 0.13
+    res_w_um = 0.5
+
+    def __post_init__(self):
+        _need(self.cap_w_um >= kit.CMIM_MIN_UM,
+              f"{self.name}: cap_cmim side {self.cap_w_um} um is under the kit minimum "
+              f"{kit.CMIM_MIN_UM} um")
+        _need(self.cap_area_um2 * kit.CMIM_F_PER_UM2 <= kit.CMIM_MAX_F,
+              f"{self.name}: cap_cmim of {self.cap_w_um} um is over the PCell maximum of "
+              f"{kit.CMIM_MAX_F * 1e12:.0f} pF")
+        _need(_on_grid(self.cap_w_um, 5), f"{self.name}: cap side is not on the 5 nm grid")
+        _need(isinstance(self.switch_ng, int) and not isinstance(self.switch_ng, bool)
+              and self.switch_ng >= 1,
+              f"{self.name}: switch_ng must be a whole number of at least 1")
+        for label, width in (("switch finger", self.switch_w_um / self.switch_ng),
+                             ("pull-down", self.pull_w_um)):
+            _need(width >= kit.NMOS_MIN_W_UM,
+                  f"{self.name}: {label} width {width:.3f} um is under the kit minimum "
+                  f"{kit.NMOS_MIN_W_UM} um")
+            _need(_on_grid(width), f"{self.name}: {label} width {width:.4f} um is not a multiple of 10 nm")
+        _need(self.res_l_um >= kit.RPPD_MIN_UM,
+              f"{self.name}: rppd length {self.res_l_um} um is under the kit minimum "
+              f"{kit.RPPD_MIN_UM} um")
+
+    @property
+    def cap_area_um2(self):
+        return self.cap_w_um ** 2
+
+
+# ----------------------------------------------------------------------------
+# HBT varactor array
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class VaractorArray:
+    name:        str
+    n_per_side:  int
+    couple_w_um: float   # coupling cap_cmim of each side, square
+    res_l_um:    float   # rppd base bias of each side, 0.5 um wide
+
+    ports = ("P", "N", "VTUNE", "VSS")
+    nx = 10
+    res_w_um = 0.5
+
+    def __post_init__(self):
+        _need(isinstance(self.n_per_side, int) and not isinstance(self.n_per_side, bool)
+              and self.n_per_side >= 1,
+              f"{self.name}: n_per_side must be a whole number of at least 1, got {self.n_per_side!r}")
+        _need(self.couple_w_um >= kit.CMIM_MIN_UM,
+              f"{self.name}: coupling cap side {self.couple_w_um} um is under the kit minimum "
+              f"{kit.CMIM_MIN_UM} um")
+        _need(self.couple_w_um ** 2 * kit.CMIM_F_PER_UM2 <= kit.CMIM_MAX_F,
+              f"{self.name}: coupling cap of {self.couple_w_um} um is over the PCell maximum of "
+              f"{kit.CMIM_MAX_F * 1e12:.0f} pF")
+        _need(_on_grid(self.couple_w_um, 5), f"{self.name}: coupling cap side is not on the 5 nm grid")
+        _need(self.res_l_um >= kit.RPPD_MIN_UM,
+              f"{self.name}: rppd length {self.res_l_um} um is under the kit minimum "
+              f"{kit.RPPD_MIN_UM} um")
+        ratio = self.couple_w_um ** 2 * kit.CMIM_F_PER_UM2 / (self.n_per_side * kit.NPN13G2_NX10_CBC_F)
+        _need(ratio >= 10,
+              f"{self.name}: coupling ratio {ratio:.1f} is under 10 (Cc over the junction capacitance)")
+
+    @property
+    def coupling_ratio(self):
+        return self.couple_w_um ** 2 * kit.CMIM_F_PER_UM2 / (self.n_per_side * kit.NPN13G2_NX10_CBC_F)
+
+
+# ----------------------------------------------------------------------------
 # Built sizes
 # ----------------------------------------------------------------------------
 
@@ -116,6 +197,14 @@ SIZES = {
                                    unit_w_um=40.0, unit_ng=8, l_um=1.0),
     "tail_mirror_1x40": TailMirror("tail_mirror_1x40", n_ref=2, n_out=80,
                                    unit_w_um=8.0, unit_ng=2, l_um=1.0),
+    "capbank_unit_c200": CapbankUnit("capbank_unit_c200", cap_w_um=11.5, switch_w_um=20.0,
+                                     switch_ng=4, pull_w_um=1.0, res_l_um=20.0),
+    "capbank_unit_c400": CapbankUnit("capbank_unit_c400", cap_w_um=16.3, switch_w_um=40.0,
+                                     switch_ng=8, pull_w_um=1.0, res_l_um=20.0),
+    "varactor_array_n8":  VaractorArray("varactor_array_n8", n_per_side=8,
+                                        couple_w_um=33.0, res_l_um=40.0),
+    "varactor_array_n16": VaractorArray("varactor_array_n16", n_per_side=16,
+                                        couple_w_um=46.5, res_l_um=40.0),
 }
 
 
