@@ -12,6 +12,23 @@ from .params import CapbankUnit, HbtPair, TailMirror, VaractorArray
 
 
 # ----------------------------------------------------------------------------
+# rppd with bends, which ihp-hdl21's resistor lacks
+# ----------------------------------------------------------------------------
+
+@h.paramclass
+class RppdParams:
+    w = h.Param(dtype=h.Scalar, desc="Width")
+    l = h.Param(dtype=h.Scalar, desc="Length")
+    b = h.Param(dtype=int, desc="Bends", default=0)
+    m = h.Param(dtype=int, desc="Multiplier", default=1)
+
+
+RPPD = h.ExternalModule(name="rppd", port_list=[h.Inout(name="p"), h.Inout(name="n"),
+                                               h.Inout(name="b")],
+                        paramtype=RppdParams, domain="ihp", desc="rppd, bends given")
+
+
+# ----------------------------------------------------------------------------
 # Generators
 # ----------------------------------------------------------------------------
 
@@ -64,7 +81,7 @@ def capbank_unit(p: CapbankUnit) -> h.Module:
     switch = ihp.LV_NMOS(ihp.IhpMosParams(w=p.switch_w_um * µ, l=p.switch_l_um * µ,
                                           ng=p.switch_ng, m=1))
     pull = ihp.LV_NMOS(ihp.IhpMosParams(w=p.pull_w_um * µ, l=p.switch_l_um * µ, ng=1, m=1))
-    res = ihp.RPPD(ihp.IhpResParams(w=p.res_w_um * µ, l=p.res_l_um * µ, m=1))
+    res = RPPD(RppdParams(w=p.res_w_um * µ, l=p.res_l_um * µ, b=p.res_bends))
 
     # bottom plates on the tank side, so that their substrate capacitance stays off A and B
     m.add(cap(p=m.A, n=m.P), name="ca")
@@ -85,7 +102,7 @@ def varactor_array(p: VaractorArray) -> h.Module:
         m.add(h.Port(name=port))
     npn = ihp.NPN13G2(ihp.IhpHbtParams(Nx=p.nx))
     couple = ihp.CAP_CMIM(ihp.IhpCapParams(w=p.couple_w_um * µ, l=p.couple_w_um * µ, m=1))
-    res = ihp.RPPD(ihp.IhpResParams(w=p.res_w_um * µ, l=p.res_l_um * µ, m=1))
+    res = RPPD(RppdParams(w=p.res_w_um * µ, l=p.res_l_um * µ, b=p.res_bends))
 
     for side, port in (("p", m.P), ("n", m.N)):
         base = m.add(h.Signal(name=f"B{side.upper()}"))

@@ -116,7 +116,8 @@ class CapbankUnit:
     switch_w_um: float
     switch_ng:   int
     pull_w_um:   float   # the two pull-down devices
-    res_l_um:    float   # rppd pull-ups, 0.5 um wide
+    res_l_um:    float   # one segment of each rppd pull-up, 0.5 um wide
+    res_bends:   int     # bends of each pull-up, between res_bends + 1 segments
 
     ports = ("P", "N", "BIT", "BITB", "VSS")
     switch_l_um = 0.13
@@ -142,6 +143,9 @@ class CapbankUnit:
         _need(self.res_l_um >= kit.RPPD_MIN_UM,
               f"{self.name}: rppd length {self.res_l_um} um is under the kit minimum "
               f"{kit.RPPD_MIN_UM} um")
+        _need(isinstance(self.res_bends, int) and not isinstance(self.res_bends, bool)
+              and self.res_bends >= 0,
+              f"{self.name}: res_bends must be a whole number of at least 0, got {self.res_bends!r}")
 
     @property
     def cap_area_um2(self):
@@ -157,7 +161,8 @@ class VaractorArray:
     name:        str
     n_per_side:  int
     couple_w_um: float   # coupling cap_cmim of each side, square
-    res_l_um:    float   # rppd base bias of each side, 0.5 um wide
+    res_l_um:    float   # one segment of each base bias rppd, 0.5 um wide
+    res_bends:   int     # bends of each base bias rppd
 
     ports = ("P", "N", "VTUNE", "VSS")
     nx = 10
@@ -177,6 +182,9 @@ class VaractorArray:
         _need(self.res_l_um >= kit.RPPD_MIN_UM,
               f"{self.name}: rppd length {self.res_l_um} um is under the kit minimum "
               f"{kit.RPPD_MIN_UM} um")
+        _need(isinstance(self.res_bends, int) and not isinstance(self.res_bends, bool)
+              and self.res_bends >= 0,
+              f"{self.name}: res_bends must be a whole number of at least 0, got {self.res_bends!r}")
         ratio = self.couple_w_um ** 2 * kit.CMIM_F_PER_UM2 / (self.n_per_side * kit.NPN13G2_NX10_CBC_F)
         _need(ratio >= 10,
               f"{self.name}: coupling ratio {ratio:.1f} is under 10 (Cc over the junction capacitance)")
@@ -197,14 +205,14 @@ SIZES = {
                                    unit_w_um=40.0, unit_ng=8, l_um=1.0),
     "tail_mirror_1x40": TailMirror("tail_mirror_1x40", n_ref=2, n_out=80,
                                    unit_w_um=8.0, unit_ng=2, l_um=1.0),
-    "capbank_unit_c200": CapbankUnit("capbank_unit_c200", cap_w_um=11.5, switch_w_um=20.0,
-                                     switch_ng=4, pull_w_um=1.0, res_l_um=20.0),
-    "capbank_unit_c400": CapbankUnit("capbank_unit_c400", cap_w_um=16.3, switch_w_um=40.0,
-                                     switch_ng=8, pull_w_um=1.0, res_l_um=20.0),
+    "capbank_unit_c200": CapbankUnit("capbank_unit_c200", cap_w_um=11.5, switch_w_um=40.0,
+                                     switch_ng=8, pull_w_um=1.0, res_l_um=20.0, res_bends=4),
+    "capbank_unit_c400": CapbankUnit("capbank_unit_c400", cap_w_um=16.3, switch_w_um=80.0,
+                                     switch_ng=16, pull_w_um=1.0, res_l_um=20.0, res_bends=4),
     "varactor_array_n8":  VaractorArray("varactor_array_n8", n_per_side=8,
-                                        couple_w_um=33.0, res_l_um=40.0),
+                                        couple_w_um=33.0, res_l_um=20.0, res_bends=1),
     "varactor_array_n16": VaractorArray("varactor_array_n16", n_per_side=16,
-                                        couple_w_um=46.5, res_l_um=40.0),
+                                        couple_w_um=46.5, res_l_um=20.0, res_bends=1),
 }
 
 
