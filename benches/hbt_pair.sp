@@ -5,7 +5,7 @@
 * Each pair is biased as in the VCO: collectors to VDD through large
 * inductors, emitters on an ideal 2 mA tail. The cross-coupled pair shows a
 * differential admittance of -gm/2 (gm of one device), read by AC at 10 MHz
-* where the 1 H chokes are open.
+* where the 1 H chokes are open, and its capacitance at 2.44 GHz.
 
 .param itail = 2m
 
@@ -41,5 +41,12 @@ let gm4 = -2000 * real(1 / (v(cp4) - v(cn4)))
 let gm8 = -2000 * real(1 / (v(cp8) - v(cn8)))
 echo gm_nx4_ms = $&gm4
 echo gm_nx8_ms = $&gm8
+
+* differential capacitance that the pair adds to the tank
+ac lin 1 2.44e9 2.44e9
+let c4 = 1e15 * imag(1 / (v(cp4) - v(cn4))) / (2 * pi * 2.44e9)
+let c8 = 1e15 * imag(1 / (v(cp8) - v(cn8))) / (2 * pi * 2.44e9)
+echo c_nx4_ff = $&c4
+echo c_nx8_ff = $&c8
 .endc
 .end

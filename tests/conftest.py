@@ -37,15 +37,17 @@ def run_ngspice(deck, folder):
     return figures
 
 
-def bench_on_schematic(bench, cells, corner="tt", temp=27, vdd=1.2):
-    """A bench deck as signoff would run it, on the schematic netlists at one corner."""
+def bench_on_schematic(bench, cells, vdd=1.2):
+    """A bench deck as signoff would run it, on the schematic netlists at tt."""
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     head = [
         lines[0],
         f".param vdd = {vdd}",
-        f".temp {temp}",
-        f".lib cornerHBT.lib hbt_{'typ' if corner == 'tt' else corner}",
-        f".lib cornerMOSlv.lib mos_{corner}",
+        ".temp 27",
+        ".lib cornerHBT.lib hbt_typ",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".lib cornerCAP.lib cap_typ",
+        ".lib cornerRES.lib res_typ",
     ] + [f".include {ROOT / 'netlist' / cell}.spice" for cell in cells]
     return "\n".join(head + lines[1:]) + "\n"
 

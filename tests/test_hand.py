@@ -94,3 +94,35 @@ def test_mirror_error_sense(ngspice):
     for ratio in (8, 40):
         assert figures[f"err_x{ratio}_060_pct"] > 0 > figures[f"err_x{ratio}_015_pct"]
         assert 0.15 < figures[f"vgs_x{ratio}_v"] < 0.6
+
+
+def test_varactor_against_one_device(ngspice):
+    # one npn13G2 junction from the kit model, times the count, behind the coupling cap
+    p = SIZES["varactor_array_n16"]
+    one = "\n".join([
+        "* one base-collector junction and one coupling cap",
+        ".lib cornerHBT.lib hbt_typ",
+        ".lib cornerCAP.lib cap_typ",
+        "vt vt 0 0",
+        "xq vt b b 0 npn13G2 Nx=10",
+        "ib 0 b dc 0 ac 1",
+        "rb b 0 1g",
+        f"xc c 0 cap_cmim w={p.couple_w_um}u l={p.couple_w_um}u",
+        "ic 0 c dc 0 ac 1",
+        "rc c 0 1g",
+        ".control",
+        "ac lin 1 2.44g 2.44g",
+        "let w = 2 * pi * 2.44e9",
+        "let cj = 1e15 * imag(1 / v(b)) / w",
+        "let cc = 1e15 * imag(1 / v(c)) / w",
+        "echo cj_ff = $&cj",
+        "echo cc_ff = $&cc",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    device = ngspice(one, "device")
+    side = 1 / (1 / (p.n_per_side * device["cj_ff"]) + 1 / device["cc_ff"])
+    deck = bench_on_schematic("varactor_array.sp", ["varactor_array_n8", "varactor_array_n16"])
+    figures = ngspice(deck, "array")
+    assert figures["c_vt0_n16_ff"] == pytest.approx(side / 2, rel=0.03)
+    assert 17 < device["cj_ff"] < 20

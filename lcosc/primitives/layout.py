@@ -6,7 +6,8 @@ import klayout.db as db
 
 from .. import kit
 from ..draw import Canvas, shapes_of
-from .params import HbtPair, TailMirror
+from .layout_varactor import varactor_array
+from .params import HbtPair, TailMirror, VaractorArray
 
 ROUTE = 600   # width of signal routes, nm
 
@@ -191,7 +192,7 @@ def tail_mirror(layout, p: TailMirror):
     return cell
 
 
-GENERATORS = {HbtPair: hbt_pair, TailMirror: tail_mirror}
+GENERATORS = {HbtPair: hbt_pair, TailMirror: tail_mirror, VaractorArray: varactor_array}
 
 
 def draw(layout, p):

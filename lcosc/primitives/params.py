@@ -210,9 +210,9 @@ SIZES = {
     "capbank_unit_c400": CapbankUnit("capbank_unit_c400", cap_w_um=16.3, switch_w_um=80.0,
                                      switch_ng=16, pull_w_um=1.0, res_l_um=20.0, res_bends=4),
     "varactor_array_n8":  VaractorArray("varactor_array_n8", n_per_side=8,
-                                        couple_w_um=33.0, res_l_um=20.0, res_bends=1),
+                                        couple_w_um=33.0, res_l_um=40.0, res_bends=0),
     "varactor_array_n16": VaractorArray("varactor_array_n16", n_per_side=16,
-                                        couple_w_um=46.5, res_l_um=20.0, res_bends=1),
+                                        couple_w_um=46.5, res_l_um=40.0, res_bends=0),
 }
 
 

@@ -1,0 +1,295 @@
+# ============================================================================
+# sizing.py                   band tiling of the VCO tank
+# ============================================================================
+
+import csv
+import math
+from dataclasses import dataclass, field, replace
+
+# ----------------------------------------------------------------------------
+# Band and limits
+# ----------------------------------------------------------------------------
+
+ISM_LOW_GHZ   = 2.400
+ISM_HIGH_GHZ  = 2.4835
+CENTRE_GHZ    = 2.44175
+MIN_TILE      = 1.1      # band width over the step to the next code
+CODES         = 8
+VARACTOR_CELL = 16       # devices a side of the cell whose C the table holds
+CELL_COUPLE_FF = 46.5 ** 2 * 1.5   # its coupling cap_cmim, nominal
+PAIR_CELL     = "nx8"
+MIM_UNIT      = "c400"   # bank unit whose Con gives the MIM corner factor
+
+# figures of the capacitance table, differential fF
+FIGURES = ("pair.c_{pair}_ff", "bank.con_{unit}_ff", "bank.coff_{unit}_ff",
+           "bank.con_" + MIM_UNIT + "_ff", "varactor.c_vt0_n16_ff", "varactor.c_vt108_n16_ff")
+
+
+class TableError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Capacitance table
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Corner -> figure -> value, from a CSV of corner,figure,value with # comments."""
+    table = {}
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.reader(line for line in handle
+                                          if line.strip() and not line.startswith("#"))]
+    if not rows or rows[0] != ["corner", "figure", "value"]:
+        raise TableError(f"{path}: no header corner,figure,value")
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 3:
+            raise TableError(f"{path}: row {number} has {len(row)} fields")
+        corner, figure, text = row
+        try:
+            value = float(text)
+        except ValueError:
+            raise TableError(f"{path}: row {number}: {text!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise TableError(f"{path}: row {number}: {figure} = {value} at {corner}")
+        if figure in table.setdefault(corner, {}):
+            raise TableError(f"{path}: {figure} twice at {corner}")
+        table[corner][figure] = value
+    if not table:
+        raise TableError(f"{path}: no rows")
+    return table
+
+
+def corner_values(table, corner, unit, pair=PAIR_CELL):
+    """The tank's parts at one corner, differential fF, and the junction of one device."""
+    for name in (corner, "tt"):
+        if name not in table:
+            raise TableError(f"no corner {name} in the capacitance table")
+    raw = {}
+    for template in FIGURES:
+        figure = template.format(unit=unit, pair=pair)
+        for name in (corner, "tt"):
+            if figure not in table[name]:
+                raise TableError(f"{figure} missing at {name}")
+        raw[figure] = table[corner][figure]
+
+    # MIM corner factor from the large unit's on state, against tt
+    mim = raw["bank.con_" + MIM_UNIT + "_ff"] / table["tt"]["bank.con_" + MIM_UNIT + "_ff"]
+    couple = CELL_COUPLE_FF * mim
+    junction = {}
+    for end, figure in (("lo", "varactor.c_vt0_n16_ff"), ("hi", "varactor.c_vt108_n16_ff")):
+        side = 2 * raw[figure]
+        if side >= couple:
+            raise TableError(f"{figure} = {raw[figure]} at {corner} exceeds its coupling capacitor")
+        junction[end] = 1 / (1 / side - 1 / couple) / VARACTOR_CELL
+    side_tt = 2 * table["tt"]["varactor.c_vt0_n16_ff"]
+    junction_tt = 1 / (1 / side_tt - 1 / CELL_COUPLE_FF) / VARACTOR_CELL
+    return {
+        "pair":        raw[f"pair.c_{pair}_ff"],
+        "con":         raw[f"bank.con_{unit}_ff"],
+        "coff":        raw[f"bank.coff_{unit}_ff"],
+        "mim":         mim,
+        "junction_lo": junction["lo"],
+        "junction_hi": junction["hi"],
+        "junction_tt": junction_tt,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Tank
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Tank:
+    l_nh:       float          # differential inductance, spiral and leads
+    n_var:      int            # varactor devices a side
+    unit:       str            # bank unit cell: c200 or c400
+    lsb_units:  int            # units in bit 0
+    couple:     float = 10.0   # coupling cap over the junctions at 0 V, tt
+    load_ff:    float = 25.0   # 50 fF a side, differential
+    wiring_ff:  float = 50.0   # estimate, 100 fF a side
+    spiral_ff:  float = 40.0   # estimate, 80 fF a side
+
+    def varactor_ff(self, values, vtune_high):
+        """Differential C of the array: each side a coupling cap over n junctions."""
+        junctions = self.n_var * values["junction_hi" if vtune_high else "junction_lo"]
+        couple = self.couple * self.n_var * values["junction_tt"] * values["mim"]
+        return 0.5 / (1 / junctions + 1 / couple)
+
+    def bank_ff(self, values, code):
+        bank = 0.0
+        for bit in range(3):
+            units = self.lsb_units * 2 ** bit
+            bank += units * (values["con"] if code >> bit & 1 else values["coff"])
+        return bank
+
+    def capacitance_ff(self, values, code, vtune_high):
+        return (self.load_ff + self.wiring_ff + self.spiral_ff + values["pair"]
+                + self.bank_ff(values, code) + self.varactor_ff(values, vtune_high))
+
+
+def frequency_ghz(l_nh, c_ff):
+    return 1e-9 / (2 * math.pi * math.sqrt(l_nh * 1e-9 * c_ff * 1e-15))
+
+
+def bands(tank, values, l_scale=1.0):
+    """(f at vtune_lo, f at vtune_hi) for codes 0 to 7, GHz."""
+    result = []
+    for code in range(CODES):
+        low = frequency_ghz(tank.l_nh * l_scale, tank.capacitance_ff(values, code, False))
+        high = frequency_ghz(tank.l_nh * l_scale, tank.capacitance_ff(values, code, True))
+        result.append((low, high))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Tiling and span
+# ----------------------------------------------------------------------------
+
+def tile_ratios(band_list):
+    """Width of code k+1 over its step to code k, for each neighbouring pair.
+
+    Codes rise in capacitance, so code k+1 sits below code k; the two overlap
+    where the top of code k+1 reaches the bottom of code k, which is a ratio
+    of at least 1."""
+    ratios = []
+    for k in range(len(band_list) - 1):
+        low_k = min(band_list[k])
+        low_next, high_next = sorted(band_list[k + 1])
+        step = low_k - low_next
+        if step <= 0:
+            raise ValueError(f"code {k + 1} is not below code {k}")
+        ratios.append((high_next - low_next) / step)
+    return ratios
+
+
+def span_ghz(band_list, centre=CENTRE_GHZ):
+    """Connected part of the union of the bands that holds the centre, or NaNs."""
+    intervals = sorted(tuple(sorted(b)) for b in band_list)
+    merged = []
+    for low, high in intervals:
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    for low, high in merged:
+        if low <= centre <= high:
+            return low, high
+    return math.nan, math.nan
+
+
+@dataclass
+class CornerResult:
+    corner:     str
+    l_scale:    float
+    bands:      list
+    ratios:     list
+    span:       tuple
+
+    @property
+    def worst_ratio(self):
+        return min(self.ratios)
+
+    @property
+    def low_margin_mhz(self):
+        return 1000 * (ISM_LOW_GHZ - self.span[0])
+
+    @property
+    def high_margin_mhz(self):
+        return 1000 * (self.span[1] - ISM_HIGH_GHZ)
+
+    @property
+    def closes(self):
+        return (self.worst_ratio >= MIN_TILE and self.low_margin_mhz >= 0
+                and self.high_margin_mhz >= 0)
+
+
+def l_scales(l_band, q_range):
+    """Scales of L that give the frequency ends of the inductance band and Q range.
+
+    A series loss of quality factor Q in the inductor pulls the resonance
+    down by sqrt(1 - 1/Q^2), which equals a larger inductance."""
+    if l_band < 0 or l_band >= 1:
+        raise ValueError(f"inductance band {l_band} is not a fraction under 1")
+    if not q_range or min(q_range) <= 1:
+        raise ValueError(f"inductor Q range {q_range} must lie above 1")
+    q_low, q_high = min(q_range), max(q_range)
+    return [(1 - l_band) / (1 - 1 / q_high ** 2),
+            1 / (1 - 1 / ((q_low * q_high) ** 0.5) ** 2),
+            (1 + l_band) / (1 - 1 / q_low ** 2)]
+
+
+def evaluate(tank, table, corners, l_band=0.0, q_range=(1e9,)):
+    """Every corner at the two frequency ends and the middle of the L and Q ranges."""
+    results = []
+    for corner in corners:
+        values = corner_values(table, corner, tank.unit)
+        for l_scale in l_scales(l_band, q_range):
+            band_list = bands(tank, values, l_scale)
+            results.append(CornerResult(corner, l_scale, band_list, tile_ratios(band_list),
+                                        span_ghz(band_list)))
+    return results
+
+
+def score(results):
+    """Worst margin over all results, in units of the tile ratio (NaN span is -inf)."""
+    worst = math.inf
+    for r in results:
+        if math.isnan(r.span[0]):
+            return -math.inf
+        worst = min(worst, r.worst_ratio - MIN_TILE,
+                    r.low_margin_mhz / 100, r.high_margin_mhz / 100)
+    return worst
+
+
+@dataclass(frozen=True)
+class Case:
+    """A set of corners that must close at one inductance band and Q range."""
+    name:    str
+    corners: tuple
+    l_band:  float
+    q_range: tuple
+
+
+def evaluate_cases(tank, table, cases):
+    return {case.name: evaluate(tank, table, case.corners, case.l_band, case.q_range)
+            for case in cases}
+
+
+def search(table, cases, l_values, n_values, units=("c200", "c400"), lsb=(1, 2, 3),
+           couples=(10,)):
+    """Best tank over a grid, by the worst score() of all cases; numpy over L and n."""
+    import numpy as np
+
+    l_grid = np.asarray(l_values, dtype=float)[:, None]
+    n_grid = np.asarray(n_values, dtype=float)[None, :]
+    best = None
+    for unit in units:
+        for lsb_units in lsb:
+            for couple in couples:
+                probe = Tank(1.0, 1, unit, lsb_units, couple)
+                worst = np.full((l_grid.size, n_grid.size), np.inf)
+                for case in cases:
+                    for corner in case.corners:
+                        v = corner_values(table, corner, unit)
+                        fixed = probe.load_ff + probe.wiring_ff + probe.spiral_ff + v["pair"]
+                        var = [probe.varactor_ff(v, end) for end in (False, True)]
+                        for scale in l_scales(case.l_band, case.q_range):
+                            f = np.empty((CODES, 2) + worst.shape)
+                            for code in range(CODES):
+                                bank = probe.bank_ff(v, code)
+                                for end in (0, 1):
+                                    c_ff = fixed + bank + var[end] * n_grid
+                                    f[code, end] = 1e-9 / (2 * np.pi * np.sqrt(
+                                        l_grid * scale * 1e-9 * c_ff * 1e-15))
+                            width = f[1:, 1] - f[1:, 0]
+                            step = f[:-1, 0] - f[1:, 0]
+                            ratio = (width / step).min(axis=0)
+                            low = 10 * (ISM_LOW_GHZ - f[CODES - 1, 0])
+                            high = 10 * (f[0, 1] - ISM_HIGH_GHZ)
+                            worst = np.minimum(worst, np.minimum(ratio - MIN_TILE,
+                                                                 np.minimum(low, high)))
+                i, j = np.unravel_index(np.argmax(worst), worst.shape)
+                tank = Tank(float(l_grid[i, 0]), int(n_grid[0, j]), unit, lsb_units, couple)
+                if best is None or worst[i, j] > best[0]:
+                    best = (float(worst[i, j]), tank)
+    return best
