@@ -16,12 +16,14 @@ PYTHON_BASE ?= $(shell for p in python3.11 python3.12 \
                    command -v $$p >/dev/null 2>&1 && { command -v $$p; break; }; done)
 VENV   := .venv
 PY     := $(VENV)/bin/python
-CELLS  := hbt_pair_nx4 hbt_pair_nx8 tail_mirror_1x8 tail_mirror_1x40
+CELLS  := hbt_pair_nx4 hbt_pair_nx8 tail_mirror_1x8 tail_mirror_1x40 \
+          capbank_unit_c200 capbank_unit_c400 varactor_array_n8 varactor_array_n16
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
-.PHONY: all venv netlist layout build signoff-vco signoff-primitives test unit pending clean
+.PHONY: all venv netlist layout build signoff-vco signoff-primitives signoff-primitives_crossings \
+        tiling test unit pending clean
 
 # ----------------------------------------------------------------------------
 # Main job: build from source and sign off the VCO
@@ -54,11 +56,22 @@ build: build/netlist/.done layout
 # Sign-off runs, timed
 # ----------------------------------------------------------------------------
 
-signoff-primitives signoff-vco: signoff-%:
+signoff-primitives signoff-primitives_crossings signoff-vco: signoff-%:
 	@start=$$(date +%s); \
 	rc=0; signoff run signoff/$*.toml || rc=$$?; \
 	echo "signoff $*: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores, exit $$rc"; \
 	exit $$rc
+
+# ----------------------------------------------------------------------------
+# Band tiling: outside CI, from the extracted cells at every corner
+# ----------------------------------------------------------------------------
+
+# the runs record their figures even where a row fails; capacitance.py stops on a gap
+tiling: build
+	signoff run signoff/primitives.toml || true
+	signoff run signoff/primitives_crossings.toml || true
+	$(PY) flow/capacitance.py signoff/primitives.toml signoff/primitives_crossings.toml
+	$(PY) flow/tiling.py
 
 # ----------------------------------------------------------------------------
 # Tests: CI calls this

@@ -6,8 +6,9 @@ import klayout.db as db
 
 from .. import kit
 from ..draw import Canvas, shapes_of
+from .layout_capbank import capbank_unit
 from .layout_varactor import varactor_array
-from .params import HbtPair, TailMirror, VaractorArray
+from .params import CapbankUnit, HbtPair, TailMirror, VaractorArray
 
 ROUTE = 600   # width of signal routes, nm
 
@@ -192,7 +193,8 @@ def tail_mirror(layout, p: TailMirror):
     return cell
 
 
-GENERATORS = {HbtPair: hbt_pair, TailMirror: tail_mirror, VaractorArray: varactor_array}
+GENERATORS = {HbtPair: hbt_pair, TailMirror: tail_mirror, CapbankUnit: capbank_unit,
+              VaractorArray: varactor_array}
 
 
 def draw(layout, p):
