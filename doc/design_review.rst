@@ -53,7 +53,9 @@ following table.
        crossings), and the VCO layout starts only when it closes. After three recorded attempts that
        fail, the coverage rows are recorded as out of reach with the analysis. A first estimate
        closes with about 50 MHz of margin at both edges (the architecture document, section 2.4).
-     - Tiling table and its tests (step 2). Cover bench on the schematic at five corners (step 5).
+     - Band tiling table (doc/band_tiling.rst, written by flow/tiling.py from the extracted cells
+       at the five corners and six crossings) and its tests (tests/test_sizing.py,
+       tests/test_tiling_doc.py). Cover bench on the schematic at five corners (step 5).
    * - R2 Varactor change across corners
      - Temperature adds to the junction corner. The change per device over the window is 0.91 fF at
        tt, but 0.68 fF at ff_cold and 1.34 fF at ss_hot. A band sized to meet its step at tt covers
@@ -61,7 +63,9 @@ following table.
      - Serious
      - The tiling table takes C(V) from the kit models at the temperature of each corner. The step
        is sized against the band width at ff_cold.
-     - Corner characterisation of the varactor array (step 2). Cover bench at ff_cold (step 5).
+     - Bank unit and varactor array rows at the five corners (signoff/primitives.toml), whose
+       extracted C(V) at each corner feeds the tiling table. The array's C is compared with one kit
+       device times the count (tests/test_hand.py). Cover bench at ff_cold (step 5).
    * - R3 Spiral LVS and model pins
      - The kit LVS deck reads TopMetal2 and TopMetal1 inside IND as one core that must touch LB and
        LC. A Metal5 underpass cuts that core, and either no inductor is extracted or nr_r and d come

@@ -42,16 +42,21 @@ def collect(config, values_csv):
 def main():
     parser = argparse.ArgumentParser(description="write the corner capacitance table")
     parser.add_argument("--out", default="doc/cell_capacitance.csv")
+    parser.add_argument("--runs", default="build/signoff", help="folder of the sign-off runs")
     parser.add_argument("configs", nargs="+")
     args = parser.parse_args()
 
     table, sources = {}, []
     for config in args.configs:
         name = Path(config).stem
-        values_csv = Path("build/signoff") / name / "spec" / "values.csv"
+        values_csv = Path(args.runs) / name / "spec" / "values.csv"
         if not values_csv.is_file():
             raise SystemExit(f"capacitance: {values_csv} missing; run signoff run {config} first")
-        for corner, figure, value, netlist in collect(config, values_csv):
+        try:
+            rows = collect(config, values_csv)
+        except TableError as error:
+            raise SystemExit(f"capacitance: {error}") from None
+        for corner, figure, value, netlist in rows:
             if netlist != "layout":
                 raise SystemExit(f"capacitance: {figure} at {corner} is from the {netlist}, not the layout")
             table.setdefault((corner, figure), value)

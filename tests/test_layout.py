@@ -72,3 +72,18 @@ def test_missing_kit_pcells_fail(tmp_path):
                           capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
     assert not (tmp_path / "hbt_pair_nx4.gds").exists()
+
+
+@pytest.mark.parametrize("name", [n for n in SIZES if n.startswith("capbank_unit")])
+def test_bank_layout(built, name):
+    summary = built[name]
+    assert summary["instances"]["cmim"] == 2 and summary["instances"]["rppd"] == 2
+    assert label_names(summary) == {"P", "N", "BIT", "BITB", "VSS"}
+
+
+@pytest.mark.parametrize("name", [n for n in SIZES if n.startswith("varactor_array")])
+def test_varactor_layout(built, name):
+    summary = built[name]
+    assert summary["instances"]["npn13G2"] == 2 * SIZES[name].n_per_side
+    assert summary["instances"]["cmim"] == 2 and summary["instances"]["rppd"] == 2
+    assert label_names(summary) == {"P", "N", "VTUNE", "VSS"}

@@ -11,6 +11,7 @@ from .params import CapbankUnit
 # ----------------------------------------------------------------------------
 
 EXTBLOCK      = (111, 0)
+POLYRES       = (128, 0)
 VIA4          = (66, 0)
 METAL5        = (67, 0)
 METAL5_TXT    = (67, 25)
@@ -33,8 +34,7 @@ BUS        = 600    # A, B, BIT and BITB straps
 BUS_GAP    = 1000
 RING_W     = 600
 RING_GAP   = 400    # ring to the A bus
-RES_X      = 450    # centre line to the inner edge of a resistor
-RES_CLEAR  = 1150   # centre line to the outer edge of the resistor column
+RES_GAP    = 250    # centre line to the inner edge of a resistor's EXTBlock
 SWITCH_GAP = 400    # resistor column to the switch Activ
 PULL_GAP   = 600    # pull-down Activ to the switch Activ
 ISLAND     = 1460   # Metal5 landing under the TopVia1 pair
@@ -68,9 +68,15 @@ def capbank_unit(layout, p: CapbankUnit):
     pull_gate = shapes_of(layout, pull, kit.GATPOLY)[0]
     res_ends = sorted(shapes_of(layout, res, kit.METAL1), key=lambda b: b.bottom)
     res_block = shapes_of(layout, res, EXTBLOCK)[0]
+    res_body = shapes_of(layout, res, POLYRES)[0]
     if len(half_strips) != p.switch_ng // 2 + 1 or len(pull_strips) != 2:
         raise RuntimeError(f"{p.name}: nmos pcell gave {len(half_strips)} and "
                            f"{len(pull_strips)} strips")
+
+    # an odd res_bends leaves both rppd ends at the bottom, with no top end for BITB
+    if len(res_ends) != 2 or res_ends[-1].bottom < res_body.top:
+        raise RuntimeError(f"{p.name}: the pull-ups run from A or B at the bottom to BITB "
+                           f"at the top and need an even res_bends, got {p.res_bends}")
     finger = half_activ.height()
     cap_nm = round(p.cap_w_um * 1000)
     plate = cap_nm + 2 * MIM_M5
@@ -95,22 +101,25 @@ def capbank_unit(layout, p: CapbankUnit):
     res_top = res_y + res_ends[-1].top
     ring_inner = res_y + res_block.top + EXTBLOCK_PSD + 100
     ring_top = max(ring_inner + RING_W, plate_y + plate)
-    edge_x = RES_CLEAR + plate
+
+    # resistor column: top ends inward, bottom ends outward
+    res_x = -RES_GAP - res_block.right
+    column = RES_GAP + res_block.width()
+    edge_x = column + plate
 
     # ------------------------------------------------------------------------
     # Devices, left side drawn and mirrored
     # ------------------------------------------------------------------------
 
-    switch_right = -RES_CLEAR - SWITCH_GAP
+    switch_right = -column - SWITCH_GAP
     switch_x = switch_right - half_activ.right
     pull_x = switch_x + half_activ.left - PULL_GAP - pull_activ.right
     for device, activ, x in ((half, half_activ, switch_x), (pull, pull_activ, pull_x)):
         c.place(device, x, y_act - activ.bottom)
         c.place(device, -x, y_act - activ.bottom, mirror=True)
-    res_x = -RES_X - round(p.res_w_um * 1000)
     c.place(res, res_x, res_y)
     c.place(res, -res_x, res_y, mirror=True)
-    cap_x = -RES_CLEAR - MIM_M5 - cap_nm
+    cap_x = -column - MIM_M5 - cap_nm
     c.place(cap, cap_x, mim_y)
     c.place(cap, -cap_x, mim_y, mirror=True)
 
