@@ -118,21 +118,37 @@ def main():
     lines += ["The same corners at the nominal inductance, over the Q range alone, are given below.", ""]
     corner_table(lines, sizing.evaluate(chosen, data, crossings, 0.0, Q_RANGE))
 
-    lines += ["4 Attempts", "==========", "",
-              "Each attempt below is a search over L from 1.5 nH to 3.0 nH, 60 to 400 devices a",
-              "side, both unit sizes and an LSB of one to three units.", ""]
+    lines += ["4 Search variants", "=================", "",
+              "Each variant below is a search over L from 1.5 nH to 3.0 nH, 60 to 400 devices a",
+              "side, both unit sizes and an LSB of one to three units, on the same capacitances.",
+              "The tank chosen in section 1 is variant C.", ""]
     rows = []
-    for label, tank, case in (("1, every corner, coupling 10", first, every),
-                              ("2, every corner, coupling 10 to 30", second, every),
-                              ("3, locked corners, coupling 10", chosen, locked)):
+    for label, tank, case in (("A, every corner, coupling 10", first, every),
+                              ("B, every corner, coupling 10 to 30", second, every),
+                              ("C, locked corners, coupling 10", chosen, locked)):
         for check in (locked, every):
             results = sizing.evaluate(tank, data, check.corners, check.l_band, check.q_range)
             rows.append((label, tank_text(tank), check.name,
                          f"{min(r.worst_ratio for r in results):.3f}",
                          f"{min(r.low_margin_mhz for r in results):.1f}",
                          f"{min(r.high_margin_mhz for r in results):.1f}"))
-    table(lines, ("Attempt", "Best tank", "Corners", "Worst width/step", "Low margin (MHz)",
+    table(lines, ("Variant", "Best tank", "Corners", "Worst width/step", "Low margin (MHz)",
                   "High margin (MHz)"), rows)
+
+    lines += ["5 Inductance band", "=================", "",
+              "The best tank at the locked corners for narrower inductance bands, over the same Q",
+              "range and at a coupling ratio of 10, is given below.", ""]
+    rows = []
+    for band in (0.0, 0.01, 0.02, L_BAND):
+        case = sizing.Case("band", LOCKED, band, Q_RANGE)
+        tank = sizing.search(data, [case], L_GRID, N_GRID, couples=(10,))[1]
+        results = sizing.evaluate(tank, data, LOCKED, band, Q_RANGE)
+        rows.append((f"{100 * band:g} %", tank_text(tank), f"{min(r.worst_ratio for r in results):.3f}",
+                     f"{min(r.low_margin_mhz for r in results):.1f}",
+                     f"{min(r.high_margin_mhz for r in results):.1f}",
+                     "yes" if all(r.closes for r in results) else "no"))
+    table(lines, ("Band", "Best tank", "Worst width/step", "Low margin (MHz)", "High margin (MHz)",
+                  "Closes"), rows)
     Path(args.out).write_text("\n".join(lines).rstrip() + "\n")
     print(f"tiling: {args.out}; {tank_text(chosen)}")
 

@@ -45,6 +45,13 @@ VIA3       = (49, 0)
 METAL4     = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_TXT = (50, 25)
+VIA4       = (66, 0)
+METAL5     = (67, 0)
+METAL5_TXT = (67, 25)
+EXTBLOCK   = (111, 0)
+TOPVIA1    = (125, 0)
+TOPMETAL1  = (126, 0)
+POLYRES    = (128, 0)
 
 # ----------------------------------------------------------------------------
 # Rules used by the generators (nm)

@@ -106,3 +106,58 @@ def test_built_sizes():
     for p in SIZES.values():
         if isinstance(p, TailMirror):
             assert 0.5 <= p.l_um <= 1.0
+
+
+# ----------------------------------------------------------------------------
+# Bank unit and varactor array
+# ----------------------------------------------------------------------------
+
+from lcosc.primitives import CapbankUnit, VaractorArray
+
+
+def bank(**changes):
+    values = dict(name="b", cap_w_um=11.5, switch_w_um=40.0, switch_ng=8, pull_w_um=1.0,
+                  res_l_um=20.0, res_bends=4)
+    values.update(changes)
+    return CapbankUnit(**values)
+
+
+def varactor(**changes):
+    values = dict(name="v", n_per_side=8, couple_w_um=33.0, res_l_um=40.0, res_bends=0)
+    values.update(changes)
+    return VaractorArray(**values)
+
+
+def test_bank_cap_limits():
+    assert bank(cap_w_um=1.14).cap_w_um == 1.14
+    with pytest.raises(ParameterError, match="under the kit minimum"):
+        bank(cap_w_um=1.13)
+    assert bank(cap_w_um=73.0).cap_area_um2 * 1.5e-15 <= 8e-12
+    with pytest.raises(ParameterError, match="over the PCell maximum"):
+        bank(cap_w_um=73.1)
+
+
+def test_bank_device_limits():
+    assert bank(switch_w_um=1.2, switch_ng=8).switch_w_um == 1.2
+    with pytest.raises(ParameterError, match="switch finger width"):
+        bank(switch_w_um=1.12, switch_ng=8)
+    with pytest.raises(ParameterError, match="pull-down width"):
+        bank(pull_w_um=0.14)
+    with pytest.raises(ParameterError, match="rppd length"):
+        bank(res_l_um=0.45)
+    with pytest.raises(ParameterError, match="res_bends"):
+        bank(res_bends=-1)
+
+
+def test_varactor_coupling_ratio_at_ten():
+    # 8 devices of 18.6 fF need 1.488 pF: a 31.5 um plate gives 1.488 pF
+    assert varactor(couple_w_um=31.5).coupling_ratio == pytest.approx(10.0, abs=0.01)
+    with pytest.raises(ParameterError, match="coupling ratio 9.9"):
+        varactor(couple_w_um=31.35)
+
+
+def test_varactor_counts():
+    with pytest.raises(ParameterError, match="n_per_side"):
+        varactor(n_per_side=0)
+    with pytest.raises(ParameterError, match="n_per_side"):
+        varactor(n_per_side=8.0)

@@ -2,21 +2,15 @@
 # layout_capbank.py           klayout.db generator of the band-bank unit
 # ============================================================================
 
+import klayout.db as db
+
 from .. import kit
 from ..draw import Canvas, shapes_of
 from .params import CapbankUnit
 
 # ----------------------------------------------------------------------------
-# Layers and rules beyond kit.py (GDS layer, datatype; nm)
+# Rules beyond kit.py (nm)
 # ----------------------------------------------------------------------------
-
-EXTBLOCK      = (111, 0)
-POLYRES       = (128, 0)
-VIA4          = (66, 0)
-METAL5        = (67, 0)
-METAL5_TXT    = (67, 25)
-TOPVIA1       = (125, 0)
-TOPMETAL1     = (126, 0)
 
 TOPVIA1_SIZE  = 420
 TOPVIA1_SPACE = 420
@@ -25,28 +19,36 @@ TOPVIA1_TM1   = 420   # TopMetal1 enclosure
 MIM_M5        = 600   # cmim Metal5 plate beyond its MIM
 MIM_TM1       = 80    # cmim TopMetal1 plate inside its MIM
 EXTBLOCK_PSD  = 310   # EXTBlock to unrelated pSD
+VIA1_END      = 50    # Metal1 and Metal2 end enclosure of a Via1
+ARRAY_SPACE   = 290   # Via1 to Via4 in arrays of over 3 by 3
 
 # ----------------------------------------------------------------------------
 # Floor plan (nm)
 # ----------------------------------------------------------------------------
 
-BUS        = 600    # A, B, BIT and BITB straps
-BUS_GAP    = 1000
+BUS        = 600    # BIT and BITB straps
 RING_W     = 600
-RING_GAP   = 400    # ring to the A bus
-RES_GAP    = 250    # centre line to the inner edge of a resistor's EXTBlock
-SWITCH_GAP = 400    # resistor column to the switch Activ
-PULL_GAP   = 600    # pull-down Activ to the switch Activ
-ISLAND     = 1460   # Metal5 landing under the TopVia1 pair
-TAB        = 1640   # TopMetal1 from the top plate down to the landing
+PULL_Y     = 1200   # pull-down Activ above the cell bottom
+PULL_X     = 3600   # centre line to the inner Activ edge of a pull-down
+STRAP_GAP  = 300    # pull-down Activ to the BIT strap
+SWITCH_GAP = 250    # BIT strap to the switch Activ
+HALF_GAP   = 1000   # between the Activ of the two switch halves
+TOOTH      = 200    # comb tooth beyond the switch Activ
+BAR        = 300    # gate poly bar at each end of the switch fingers
+BAR_GAP    = 80     # switch Activ to its gate bar
+SPINE      = 2000   # A and B comb spines, Metal1 to Metal5
 PLATE_GAP  = 360    # BIT strap to the Metal5 plates
+M5_SPACE   = 210    # spine to the Metal5 plates
+RES_GAP    = 250    # centre line to the inner edge of a resistor's EXTBlock
+RES_LIFT   = 700    # plates or switch to the resistor row
+WIRE       = 300    # pull-up wires on Metal4
 
 
 def capbank_unit(layout, p: CapbankUnit):
     cell = layout.create_cell(p.name)
     c = Canvas(layout, cell)
     if p.switch_ng % 2:
-        raise RuntimeError(f"{p.name}: the switch is drawn as two mirrored halves and "
+        raise RuntimeError(f"{p.name}: the switch is drawn as two stacked halves and "
                            f"needs an even switch_ng, got {p.switch_ng}")
 
     cap = c.pcell("cmim", {"w": f"{p.cap_w_um}u", "l": f"{p.cap_w_um}u"})
@@ -59,25 +61,30 @@ def capbank_unit(layout, p: CapbankUnit):
         c.box(spec, x1, y1, x2, y2)
         c.box(spec, -x2, y1, -x1, y2)
 
-    # PCell geometry
+    def place(pcell, rotation, x, y):
+        trans = db.Trans(rotation, x, y)
+        cell.insert(db.CellInstArray(pcell.cell_index(), trans))
+        return trans
+
+    def cut(spec, xc, yc, size):
+        c.box(spec, xc - size // 2, yc - size // 2, xc + size // 2, yc + size // 2)
+
+    # PCell geometry, before rotation
     half_activ = shapes_of(layout, half, kit.ACTIV)[0]
     half_strips = sorted(shapes_of(layout, half, kit.METAL1), key=lambda b: b.left)
-    half_gates = sorted(shapes_of(layout, half, kit.GATPOLY), key=lambda b: b.left)
     pull_activ = shapes_of(layout, pull, kit.ACTIV)[0]
-    pull_strips = sorted(shapes_of(layout, pull, kit.METAL1), key=lambda b: b.left)
-    pull_gate = shapes_of(layout, pull, kit.GATPOLY)[0]
     res_ends = sorted(shapes_of(layout, res, kit.METAL1), key=lambda b: b.bottom)
-    res_block = shapes_of(layout, res, EXTBLOCK)[0]
-    res_body = shapes_of(layout, res, POLYRES)[0]
-    if len(half_strips) != p.switch_ng // 2 + 1 or len(pull_strips) != 2:
-        raise RuntimeError(f"{p.name}: nmos pcell gave {len(half_strips)} and "
-                           f"{len(pull_strips)} strips")
+    res_block = shapes_of(layout, res, kit.EXTBLOCK)[0]
+    res_body = shapes_of(layout, res, kit.POLYRES)[0]
+    if len(half_strips) != p.switch_ng // 2 + 1:
+        raise RuntimeError(f"{p.name}: nmos pcell gave {len(half_strips)} strips")
 
-    # an odd res_bends leaves both rppd ends at the bottom, with no top end for BITB
+    # an odd res_bends leaves both rppd ends at one side of the row
     if len(res_ends) != 2 or res_ends[-1].bottom < res_body.top:
-        raise RuntimeError(f"{p.name}: the pull-ups run from A or B at the bottom to BITB "
-                           f"at the top and need an even res_bends, got {p.res_bends}")
+        raise RuntimeError(f"{p.name}: the pull-ups run from A or B at one end of the row "
+                           f"to BITB at the other and need an even res_bends, got {p.res_bends}")
     finger = half_activ.height()
+    half_h = half_activ.width()
     cap_nm = round(p.cap_w_um * 1000)
     plate = cap_nm + 2 * MIM_M5
 
@@ -85,131 +92,128 @@ def capbank_unit(layout, p: CapbankUnit):
     # Rows, bottom up
     # ------------------------------------------------------------------------
 
-    bus_a = (RING_W + RING_GAP, RING_W + RING_GAP + BUS)
-    bus_b = (bus_a[1] + BUS_GAP, bus_a[1] + BUS_GAP + BUS)
-    bus_y = {"A": bus_a, "B": bus_b}
-    y_act = bus_b[1] + 200
-    gate_poly = (y_act + finger + 100, y_act + finger + 540)
-    gate_m1 = (y_act + finger + 210, y_act + finger + 470)
-    bit = ((gate_m1[0] + gate_m1[1] - BUS) // 2, (gate_m1[0] + gate_m1[1] + BUS) // 2)
+    pull_y = PULL_Y
+    bit = (pull_y + pull_activ.width() + STRAP_GAP, pull_y + pull_activ.width() + STRAP_GAP + BUS)
+    y0 = bit[1] + SWITCH_GAP
+    switch_top = y0 + 2 * half_h + HALF_GAP
     plate_y = bit[1] + PLATE_GAP
     mim_y = plate_y + MIM_M5
-
-    # resistor bottom ends between the buses, so that neither crosses the other net
-    end = res_ends[0]
-    res_y = (bus_a[1] + bus_b[0]) // 2 - (end.bottom + end.top) // 2
-    res_top = res_y + res_ends[-1].top
-    ring_inner = res_y + res_block.top + EXTBLOCK_PSD + 100
-    ring_top = max(ring_inner + RING_W, plate_y + plate)
-
-    # resistor column: top ends inward, bottom ends outward
-    res_x = -RES_GAP - res_block.right
-    column = RES_GAP + res_block.width()
-    edge_x = column + plate
+    res_y = max(plate_y + plate, switch_top) + RES_LIFT - res_block.left
 
     # ------------------------------------------------------------------------
-    # Devices, left side drawn and mirrored
+    # Columns from the centre line out
     # ------------------------------------------------------------------------
 
-    switch_right = -column - SWITCH_GAP
-    switch_x = switch_right - half_activ.right
-    pull_x = switch_x + half_activ.left - PULL_GAP - pull_activ.right
-    for device, activ, x in ((half, half_activ, switch_x), (pull, pull_activ, pull_x)):
-        c.place(device, x, y_act - activ.bottom)
-        c.place(device, -x, y_act - activ.bottom, mirror=True)
-    c.place(res, res_x, res_y)
-    c.place(res, -res_x, res_y, mirror=True)
-    cap_x = -column - MIM_M5 - cap_nm
+    activ_x = finger // 2
+    bar = (activ_x + BAR_GAP, activ_x + BAR_GAP + BAR)
+    spine = (activ_x + TOOTH, activ_x + TOOTH + SPINE)
+    res_x = -RES_GAP + res_block.bottom
+    res_outer = -res_x + res_block.top
+    edge_x = max(spine[1] + M5_SPACE + plate, res_outer + EXTBLOCK_PSD + 100 + RING_W)
+    plate_x = edge_x - plate
+    ring_top = res_y + res_block.right + EXTBLOCK_PSD + 100 + RING_W
+
+    # ------------------------------------------------------------------------
+    # Switch: two halves of horizontal fingers, A combed from the left, B from the right
+    # ------------------------------------------------------------------------
+
+    # Strips run B, A, B, ... up the lower half and A, B, A, ... up the upper one, so that a
+    # half turn about the switch centre swaps A and B; mirror symmetry cannot hold for combs.
+    for upper in range(2):
+        y_half = y0 + upper * (half_h + HALF_GAP)
+        trans = place(half, db.Trans.R90, activ_x - half_activ.bottom, y_half - half_activ.left)
+        for k, strip in enumerate(half_strips):
+            box = strip.transformed(trans)
+            if (k + upper) % 2:
+                c.box(kit.METAL1, -spine[0], box.bottom, box.left, box.top)
+            else:
+                c.box(kit.METAL1, box.right, box.bottom, spine[0], box.top)
+
+    # gate bars, down to the BIT strap
+    mirrored(kit.GATPOLY, -bar[1], bit[0], -bar[0], switch_top)
+    for sign in (1, -1):
+        xc = sign * (bar[0] + bar[1]) // 2
+        c.box(kit.METAL1, xc - 130, bit[0], xc + 130, bit[1])
+        cut(kit.CONT, xc, bit[1] - VIA1_END - kit.CONT_SIZE // 2, kit.CONT_SIZE)
+        cut(kit.VIA1, xc, bit[0] + VIA1_END + kit.VIA_SIZE // 2, kit.VIA_SIZE)
+
+    # comb spines, Metal1 up to Metal5, then TopMetal1 to the plates
+    tm1 = (plate_x + MIM_M5 + MIM_TM1 + TOPVIA1_TM1, spine[1])
+    for sign in (1, -1):
+        x1, x2 = sorted((sign * spine[0], sign * spine[1]))
+        for spec in (kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5):
+            c.box(spec, x1, y0, x2, switch_top)
+        for spec in (kit.VIA1, kit.VIA2, kit.VIA3, kit.VIA4):
+            c.cuts(spec, x1, y0, x2, switch_top, kit.VIA_SIZE, ARRAY_SPACE, 60)
+        c.cuts(kit.TOPVIA1, x1, y0, x2, switch_top, TOPVIA1_SIZE, TOPVIA1_SPACE, TOPVIA1_M5)
+    reach = TOPVIA1_TM1 - TOPVIA1_M5
+    mirrored(kit.TOPMETAL1, -spine[1] - reach, y0 - reach, -spine[0] + reach, switch_top + reach)
+    mirrored(kit.TOPMETAL1, -tm1[0], max(y0 - reach, mim_y + MIM_TM1), -tm1[1], switch_top + reach)
+
+    # ------------------------------------------------------------------------
+    # Pull-downs: horizontal, drain up to the spine, source down to the ring
+    # ------------------------------------------------------------------------
+
+    trans = place(pull, db.Trans.R90, -PULL_X - pull_activ.bottom, pull_y - pull_activ.left)
+    place(pull, db.Trans.M45, PULL_X + pull_activ.bottom, pull_y - pull_activ.left)
+    source, drain = sorted((s.transformed(trans) for s in shapes_of(layout, pull, kit.METAL1)),
+                           key=lambda b: b.bottom)
+    gate = shapes_of(layout, pull, kit.GATPOLY)[0].transformed(trans)
+    wire = (-PULL_X - 800, -PULL_X - 200)
+    mirrored(kit.METAL1, wire[0], 0, wire[1], source.top)
+    mirrored(kit.METAL1, wire[0], drain.bottom, wire[1], y0 + 300)
+
+    # gate out to a contact pad, then up to the BIT strap
+    pad_x = -PULL_X + 250 + 150
+    pad_y = (gate.bottom + gate.top) // 2
+    mirrored(kit.GATPOLY, gate.right, gate.bottom, pad_x, gate.top)
+    mirrored(kit.GATPOLY, pad_x - 150, pad_y - 150, pad_x + 150, pad_y + 150)
+    mirrored(kit.METAL1, pad_x - 130, pad_y - 130, pad_x + 130, bit[1])
+    for sign in (1, -1):
+        cut(kit.CONT, sign * pad_x, pad_y, kit.CONT_SIZE)
+        cut(kit.VIA1, sign * pad_x, bit[0] + VIA1_END + kit.VIA_SIZE // 2, kit.VIA_SIZE)
+
+    # ------------------------------------------------------------------------
+    # Pull-ups: a row above the plates, A and B ends inward
+    # ------------------------------------------------------------------------
+
+    trans = place(res, db.Trans.R90, res_x, res_y)
+    place(res, db.Trans.M45, -res_x, res_y)
+    inner, outer = sorted((e.transformed(trans) for e in res_ends), key=lambda b: -b.left)
+
+    # inner end up to Metal4, then down to the top of the spine
+    lift = (inner.left - 50, inner.right + 50)
+    for sign in (1, -1):
+        x1, x2 = sorted((sign * lift[0], sign * lift[1]))
+        c.stack(4, x1, inner.bottom, x2, inner.top)
+    drop_x = -(spine[0] + spine[1]) // 2
+    jog_y = res_y + res_block.left - 200 - WIRE
+    mirrored(kit.METAL4, lift[0], jog_y, lift[1], inner.top)
+    mirrored(kit.METAL4, drop_x - WIRE // 2, jog_y, lift[1], jog_y + WIRE)
+    mirrored(kit.METAL4, drop_x - WIRE // 2, switch_top - 300, drop_x + WIRE // 2, jog_y + WIRE)
+
+    # outer end up to the BITB strap on the ring
+    bitb = (ring_top - (RING_W + BUS) // 2, ring_top - (RING_W - BUS) // 2)
+    for sign in (1, -1):
+        x1, x2 = sorted((sign * (outer.left - 50), sign * (outer.right + 50)))
+        c.via1(x1, outer.bottom, x2, outer.top)
+        c.box(kit.METAL2, x1, outer.bottom, x2, bitb[1])
+
+    # ------------------------------------------------------------------------
+    # Plates, straps, substrate ring and labels
+    # ------------------------------------------------------------------------
+
+    cap_x = -edge_x + MIM_M5
     c.place(cap, cap_x, mim_y)
     c.place(cap, -cap_x, mim_y, mirror=True)
 
-    # strip to its bus: left strips A, B, A, ...; the mirrored half has them swapped
-    reach = {"A": [], "B": []}
-
-    def to_bus(x1, x2, net):
-        low, high = bus_y[net]
-        xm = (x1 + x2) // 2
-        c.box(kit.METAL1, x1, low + 60, x2, y_act)
-        c.via1(xm - 155, low + 60, xm + 155, high - 60)
-        reach[net] += [xm - 155, xm + 155]
-
-    for k, strip in enumerate(half_strips):
-        near, far = ("A", "B") if k % 2 == 0 else ("B", "A")
-        to_bus(switch_x + strip.left, switch_x + strip.right, near)
-        to_bus(-switch_x - strip.right, -switch_x - strip.left, far)
-
-    # pull-downs: drain to the bus, source to the ring
-    source, drain = pull_strips
-    to_bus(pull_x + drain.left, pull_x + drain.right, "A")
-    to_bus(-pull_x - drain.right, -pull_x - drain.left, "B")
-    mirrored(kit.METAL1, pull_x + source.left, 0, pull_x + source.right, y_act)
-
-    # gates: one poly bar a side, pull-down gate run up to it
-    bar_left = pull_x + pull_gate.left
-    bar_right = switch_x + half_gates[-1].right
-    mirrored(kit.GATPOLY, pull_x + pull_gate.left, y_act + pull_activ.top,
-             pull_x + pull_gate.right, gate_poly[1])
-    mirrored(kit.GATPOLY, bar_left, gate_poly[0], bar_right, gate_poly[1])
-    for sign in (1, -1):
-        x1, x2 = sorted((sign * bar_left, sign * bar_right))
-        c.box(kit.METAL1, x1, gate_m1[0], x2, gate_m1[1])
-        c.cuts(kit.CONT, x1, gate_m1[0], x2, gate_m1[1], kit.CONT_SIZE, 200, 80, 50)
-        c.via1(x1, gate_m1[0], x2, gate_m1[1], margin_y=35)
-
-    # resistor ends: A down to its bus, B up to its own
-    ra1, ra2 = res_x + end.left, res_x + end.right
-    c.box(kit.METAL1, ra1, bus_a[0] + 60, ra2, res_y + end.top)
-    c.box(kit.METAL1, -ra2, res_y + end.bottom, -ra1, bus_b[1] - 60)
-    c.via1(ra1, bus_a[0] + 60, ra2, bus_a[1] - 60)
-    c.via1(-ra2, bus_b[0] + 60, -ra1, bus_b[1] - 60)
-    reach["A"] += [ra1, ra2]
-    reach["B"] += [-ra2, -ra1]
-
-    # ------------------------------------------------------------------------
-    # A and B landings: TopMetal1 plate down to the buses
-    # ------------------------------------------------------------------------
-
-    land_x = pull_x + (drain.left + drain.right) // 2
-    land_y = (bus_a[0] + bus_b[1]) // 2
-    i1, i2 = land_x - ISLAND // 2, land_x + ISLAND // 2
-    j1, j2 = land_y - ISLAND // 2, land_y + ISLAND // 2
-    pad = ISLAND // 2 - TOPVIA1_M5 + TOPVIA1_TM1
-    for sign in (1, -1):
-        x1, x2 = sorted((sign * i1, sign * i2))
-        c.via2(x1, j1, x2, j2)
-        c.via3(x1, j1, x2, j2)
-        c.box(METAL5, x1, j1, x2, j2)
-        c.cuts(VIA4, x1, j1, x2, j2, kit.VIA_SIZE, kit.VIA_SPACE, 60)
-        c.cuts(TOPVIA1, x1, j1, x2, j2, TOPVIA1_SIZE, TOPVIA1_SPACE, TOPVIA1_M5)
-    mirrored(TOPMETAL1, land_x - pad, land_y - pad, land_x + pad, land_y + pad)
-    mirrored(TOPMETAL1, land_x - TAB // 2, land_y, land_x + TAB // 2, mim_y + MIM_TM1 + 500)
-    reach["A"] += [i1, i2]
-    reach["B"] += [-i2, -i1]
-
-    # buses on Metal2
-    for net, (low, high) in bus_y.items():
-        c.box(kit.METAL2, min(reach[net]), low, max(reach[net]), high)
-
-    # ------------------------------------------------------------------------
-    # Straps, substrate ring and BITB
-    # ------------------------------------------------------------------------
-
     c.ptap_ring(-edge_x, 0, edge_x, ring_top, RING_W)
     c.box(kit.METAL2, -edge_x, bit[0], edge_x, bit[1])
-    bitb = (ring_top - (RING_W + BUS) // 2, ring_top - (RING_W - BUS) // 2)
     c.box(kit.METAL2, -edge_x, bitb[0], edge_x, bitb[1])
 
-    # resistor tops joined, then up to the BITB strap
-    top_end = res_ends[-1]
-    c.box(kit.METAL1, res_x + top_end.left, res_y + top_end.bottom,
-          -res_x - top_end.left, res_y + top_end.top)
-    c.via1(-300, res_y + top_end.bottom, 300, res_top, margin_y=55)
-    c.box(kit.METAL2, -300, res_y + top_end.bottom, 300, bitb[1])
-
-    # port labels
     y_cap = mim_y + cap_nm // 2
-    c.text(METAL5_TXT, "P", -edge_x + 300, y_cap)
-    c.text(METAL5_TXT, "N", edge_x - 300, y_cap)
+    c.text(kit.METAL5_TXT, "P", -edge_x + 300, y_cap)
+    c.text(kit.METAL5_TXT, "N", edge_x - 300, y_cap)
     c.text(kit.METAL2_TXT, "BIT", -edge_x + 300, (bit[0] + bit[1]) // 2)
     c.text(kit.METAL2_TXT, "BITB", -edge_x + 300, (bitb[0] + bitb[1]) // 2)
     c.text(kit.METAL1_TXT, "VSS", -edge_x + RING_W // 2, ring_top // 2)

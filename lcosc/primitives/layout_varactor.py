@@ -7,14 +7,8 @@ from ..draw import Canvas, shapes_of
 from .params import VaractorArray
 
 # ----------------------------------------------------------------------------
-# Upper layers and rules (nm)
+# Rules (nm)
 # ----------------------------------------------------------------------------
-
-VIA4          = (66, 0)
-METAL5        = (67, 0)
-METAL5_TXT    = (67, 25)
-TOPVIA1       = (125, 0)
-TOPMETAL1     = (126, 0)
 
 ARRAY_SPACE   = 290    # via space in arrays over 3 by 3 (V1.b1 to V4.b1)
 TOPVIA_SIZE   = 420
@@ -147,14 +141,14 @@ def _half(layout, p, cell):
     c.box(kit.METAL3, *island)
     _array(c, kit.VIA3, *island)
     c.box(kit.METAL4, *island)
-    _array(c, VIA4, *island)
-    c.box(METAL5, *island)
-    c.box(TOPMETAL1, *island)
-    c.cuts(TOPVIA1, *island, TOPVIA_SIZE, TOPVIA_SPACE, TOPVIA_ENC)
+    _array(c, kit.VIA4, *island)
+    c.box(kit.METAL5, *island)
+    c.box(kit.TOPMETAL1, *island)
+    c.cuts(kit.TOPVIA1, *island, TOPVIA_SIZE, TOPVIA_SPACE, TOPVIA_ENC)
 
     # coupling cap at the outer edge, its top plate reaching the island
-    cap_m5 = shapes_of(layout, cap, METAL5)[0]
-    cap_tm1 = shapes_of(layout, cap, TOPMETAL1)[0]
+    cap_m5 = shapes_of(layout, cap, kit.METAL5)[0]
+    cap_tm1 = shapes_of(layout, cap, kit.TOPMETAL1)[0]
     tab = ISLAND // 2 + 1000
     cap_x = island[0] - 4 * WIRE_SPACE - cap_m5.right
     centre_y = (bottom + top) // 2 - (cap_m5.bottom + cap_m5.top) // 2
@@ -162,7 +156,7 @@ def _half(layout, p, cell):
     high_y = y_base - tab - cap_tm1.bottom
     cap_y = min(max(centre_y, low_y), high_y)
     c.place(cap, cap_x, cap_y)
-    c.box(TOPMETAL1, cap_x + cap_tm1.right - 1000, island[1], island[2], island[3])
+    c.box(kit.TOPMETAL1, cap_x + cap_tm1.right - 1000, island[1], island[2], island[3])
 
     plate_m5 = cap_m5.moved(cap_x, cap_y)
     return {
@@ -191,8 +185,8 @@ def varactor_array(layout, p: VaractorArray):
 
     # port labels
     x, y = spots["port"]
-    c.text(METAL5_TXT, "P", x, y)
-    c.text(METAL5_TXT, "N", 2 * spots["axis"] - x, y)
+    c.text(kit.METAL5_TXT, "P", x, y)
+    c.text(kit.METAL5_TXT, "N", 2 * spots["axis"] - x, y)
     c.text(kit.METAL2_TXT, "VTUNE", *spots["vtune"])
     c.text(kit.METAL1_TXT, "VSS", *spots["vss"])
     return cell

@@ -18,6 +18,13 @@ def _need(condition, message):
         raise ParameterError(message)
 
 
+def _check_rppd(p):
+    _need(p.res_l_um >= kit.RPPD_MIN_UM,
+          f"{p.name}: rppd length {p.res_l_um} um is under the kit minimum {kit.RPPD_MIN_UM} um")
+    _need(isinstance(p.res_bends, int) and not isinstance(p.res_bends, bool) and p.res_bends >= 0,
+          f"{p.name}: res_bends must be a whole number of at least 0, got {p.res_bends!r}")
+
+
 def _on_grid(value_um, grid_nm=10):
     return abs(round(value_um * 1000 / grid_nm) * grid_nm - value_um * 1000) < 1e-6
 
@@ -140,12 +147,7 @@ class CapbankUnit:
                   f"{self.name}: {label} width {width:.3f} um is under the kit minimum "
                   f"{kit.NMOS_MIN_W_UM} um")
             _need(_on_grid(width), f"{self.name}: {label} width {width:.4f} um is not a multiple of 10 nm")
-        _need(self.res_l_um >= kit.RPPD_MIN_UM,
-              f"{self.name}: rppd length {self.res_l_um} um is under the kit minimum "
-              f"{kit.RPPD_MIN_UM} um")
-        _need(isinstance(self.res_bends, int) and not isinstance(self.res_bends, bool)
-              and self.res_bends >= 0,
-              f"{self.name}: res_bends must be a whole number of at least 0, got {self.res_bends!r}")
+        _check_rppd(self)
 
     @property
     def cap_area_um2(self):
@@ -179,12 +181,7 @@ class VaractorArray:
               f"{self.name}: coupling cap of {self.couple_w_um} um is over the PCell maximum of "
               f"{kit.CMIM_MAX_F * 1e12:.0f} pF")
         _need(_on_grid(self.couple_w_um, 5), f"{self.name}: coupling cap side is not on the 5 nm grid")
-        _need(self.res_l_um >= kit.RPPD_MIN_UM,
-              f"{self.name}: rppd length {self.res_l_um} um is under the kit minimum "
-              f"{kit.RPPD_MIN_UM} um")
-        _need(isinstance(self.res_bends, int) and not isinstance(self.res_bends, bool)
-              and self.res_bends >= 0,
-              f"{self.name}: res_bends must be a whole number of at least 0, got {self.res_bends!r}")
+        _check_rppd(self)
         ratio = self.couple_w_um ** 2 * kit.CMIM_F_PER_UM2 / (self.n_per_side * kit.NPN13G2_NX10_CBC_F)
         _need(ratio >= 10,
               f"{self.name}: coupling ratio {ratio:.1f} is under 10 (Cc over the junction capacitance)")

@@ -12,9 +12,12 @@ The following cells are built and signed off in `signoff/primitives.toml`.
 |---|---|---|
 | hbt_pair_nx4, hbt_pair_nx8 | Two npn13G2 (Nx = 4 or 8), bases tied to the opposite collectors, one dummy at each end, substrate ring | CP, CN, TAIL, VSS |
 | tail_mirror_1x8, tail_mirror_1x40 | sg13_lv_nmos units of L = 1 um in a common-centroid row (reference units A between output units B), one dummy at each end, substrate ring | IREF, GATE, OUT, VSS |
+| capbank_unit_c200, capbank_unit_c400 | Two cap_cmim of 198 fF or 399 fF with an sg13_lv_nmos switch between them, two pull-downs, two rppd pull-ups from BITB, substrate ring | P, N, BIT, BITB, VSS |
+| varactor_array_n8, varactor_array_n16 | 8 or 16 npn13G2 (Nx = 10) a side as base-collector junctions, collectors on VTUNE, each side's bases behind a coupling cap_cmim of about 11 times their capacitance and biased to VSS through rppd | P, N, VTUNE, VSS |
 
 The mirror's reference device is diode-connected on IREF, and the output gates sit on GATE, so that an enable switch can be placed between the two.
-The VCO, the bank unit, the varactor array, the guard ring and the spirals are not built yet. Each is a row of `signoff/pending`.
+The bank unit is on when BIT is high and BITB low. The pull-ups then carry no current.
+The VCO, the guard ring and the spirals are not built yet. Each is a row of `signoff/pending`.
 
 ## 2 Use
 
@@ -26,6 +29,7 @@ The two commands below do all of the set-up, including the Python environment.
 | `make test` | Unit tests, the whole build, `signoff run` on signoff/primitives.toml and signoff/vco.toml, and the list of open items. CI calls it through `.ci/run` |
 
 `make netlist` rewrites the committed schematics in netlist/ after a change of a generator. The sign-off compares them with freshly generated ones.
+`make tiling` runs the tuning cells at the five locked corners and six crossings (signoff/primitives_crossings.toml), writes doc/cell_capacitance.csv and writes the band tiling table doc/band_tiling.rst. It is run outside CI, and a unit test checks that the committed table follows from the committed capacitances.
 
 ## 3 Tools
 
@@ -51,8 +55,17 @@ The pair is biased with a 2 mA tail, and each mirror with a reference for a 2 mA
 | Ratio error at 0.15 V, ratio 8 / 40 | -21.5 % / -23.3 % (ss_hot) | -30 % to 5 % |
 | Ratio error at 0.6 V, ratio 8 / 40 | 16.0 % / 12.8 % (ff_cold) | -5 % to 20 % |
 | Ratio error at 0.6 V, ratio 40, sigma of 30 samples | 1.15 % (tt) | at most 2 % |
+| Bank unit Con, 200 fF / 400 fF unit | 92.1 to 111.9 fF / 183.9 to 223.5 fF | 85 to 115 fF / 170 to 230 fF |
+| Bank unit Con/Coff, 200 fF / 400 fF unit | 4.53 / 5.15 (ff_hot) | at least 4 |
+| Bank unit on-state Q, 200 fF / 400 fF unit | 22.9 / 22.1 (ss_hot) | at least 15 |
+| Bank unit off-state Q, 200 fF / 400 fF unit | 44.0 / 72.2 (ff_cold) | at least 10 |
+| Varactor C at VTUNE = 0 V, 8 / 16 devices a side | 89.8 to 105.9 fF / 175.9 to 208.1 fF | 75 to 120 fF / 150 to 235 fF |
+| Varactor change over 0 V to 1.08 V, 8 / 16 devices a side | 4.03 % / 4.12 % (ff_cold) | at least 3.5 % |
+| Varactor Q at either VTUNE end, 8 / 16 devices a side | 58.6 / 109.5 (ff_cold) | at least 30 |
 
 The collector current split of the pair is zero at every corner without mismatch. Its spread under mismatch (sigma of 13 % at Nx = 4 and 16 % at Nx = 8, tt) is recorded in a stretch row.
+
+The band tiling of the VCO tank (doc/band_tiling.rst, from `make tiling`) does not close yet with the stated 3 % error band on the tank inductance: the best tank reaches 1.043 band steps against 1.1, and its span ends 5.2 MHz and 6.7 MHz short of the ISM edges. doc/band_tiling_attempts.rst records the attempts and the changes not yet tried.
 
 ## 5 Layout of the repository
 
@@ -60,12 +73,12 @@ The repository is organised as follows.
 
 | Path | Contents |
 |---|---|
-| lcosc/ | The library: kit names and layers, drawing helpers, primitives (parameters, netlists, layouts), SPICE reader, hand calculations |
+| lcosc/ | The library: kit names and layers, drawing helpers, primitives (parameters, netlists, layouts), VCO sizing, SPICE reader, hand calculations |
 | flow/ | Entry scripts for the netlists (venv Python) and the layouts (KLayout) |
 | netlist/ | Generated SPICE schematics, each naming its generator |
 | benches/ | ngspice decks run by signoff |
 | signoff/ | Configurations, locked limits and the list of open items |
 | tests/ | pytest, with tests/cases for inputs written here |
-| doc/ | Design review table |
+| doc/ | Design review table, band tiling table and its attempts, capacitance table |
 
 GDS, waveforms and extraction output stay in build/ and are not committed.
