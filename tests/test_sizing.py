@@ -109,6 +109,18 @@ def test_inductance_band_and_q_order():
         sizing.l_scales(0.03, (1, 15))
 
 
+def test_search_agrees_with_scalar_score():
+    table = sizing.read_table(CASES / "cap_table_two_corners.csv")
+    case = sizing.Case("two", ("tt", "ff_cold"), 0.02, (8, 15))
+    value, tank = sizing.search(table, [case], [1.6, 1.8, 2.0, 2.2], range(100, 260, 20),
+                                units=("c200",), lsb=(1, 2))
+    scalar = sizing.score(sizing.evaluate(tank, table, case.corners, case.l_band, case.q_range))
+    assert value == pytest.approx(scalar, abs=1e-9)
+    for l_nh in (1.6, 2.2):
+        other = sizing.Tank(l_nh, 100, "c200", 2)
+        assert sizing.score(sizing.evaluate(other, table, case.corners, 0.02, (8, 15))) <= value
+
+
 # ----------------------------------------------------------------------------
 # Frequency against a second simulation
 # ----------------------------------------------------------------------------

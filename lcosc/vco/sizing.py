@@ -250,11 +250,6 @@ class Case:
     q_range: tuple
 
 
-def evaluate_cases(tank, table, cases):
-    return {case.name: evaluate(tank, table, case.corners, case.l_band, case.q_range)
-            for case in cases}
-
-
 def search(table, cases, l_values, n_values, units=("c200", "c400"), lsb=(1, 2, 3),
            couples=(10,)):
     """Best tank over a grid, by the worst score() of all cases; numpy over L and n."""
