@@ -17,7 +17,7 @@ TOPVIA_ENC    = 420    # TopMetal1 over TopVia1
 
 RING_W        = 500    # width of the npn13G2 PCell ring
 ROWS_MAX      = 8      # devices in one column
-WIRE_SPACE    = 250    # space kept between nets on one metal
+WIRE_SPACE    = 800    # space kept between nets on one metal
 BASE_STRAP    = 2000   # width of a column's base strap, Metal3
 BASE_BAR      = 1000   # width of the base bar to the cap and resistor, Metal3
 ISLAND        = 2200   # landing of the cap's top plate, Metal3 to TopMetal1

@@ -59,13 +59,13 @@ The pair is biased with a 2 mA tail, and each mirror with a reference for a 2 mA
 | Bank unit Con/Coff, 200 fF / 400 fF unit | 4.53 / 5.15 (ff_hot) | at least 4 |
 | Bank unit on-state Q, 200 fF / 400 fF unit | 22.9 / 22.1 (ss_hot) | at least 15 |
 | Bank unit off-state Q, 200 fF / 400 fF unit | 44.0 / 72.2 (ff_cold) | at least 10 |
-| Varactor C at VTUNE = 0 V, 8 / 16 devices a side | 89.8 to 105.9 fF / 175.9 to 208.1 fF | 75 to 120 fF / 150 to 235 fF |
-| Varactor change over 0 V to 1.08 V, 8 / 16 devices a side | 4.03 % / 4.12 % (ff_cold) | at least 3.5 % |
-| Varactor Q at either VTUNE end, 8 / 16 devices a side | 58.6 / 109.5 (ff_cold) | at least 30 |
+| Varactor C at VTUNE = 0 V, 8 / 16 devices a side | 87.1 to 103.2 fF / 170.4 to 202.6 fF | 75 to 120 fF / 150 to 235 fF |
+| Varactor change over 0 V to 1.08 V, 8 / 16 devices a side | 4.18 % / 4.28 % (ff_cold) | at least 3.5 % |
+| Varactor Q at either VTUNE end, 8 / 16 devices a side | 56.4 / 105.3 (ff_cold) | at least 30 |
 
 The collector current split of the pair is zero at every corner without mismatch. Its spread under mismatch (sigma of 13 % at Nx = 4 and 16 % at Nx = 8, tt) is recorded in a stretch row.
 
-The band tiling of the VCO tank (doc/band_tiling.rst, from `make tiling`) does not close yet with the stated 3 % error band on the tank inductance: the best tank reaches 1.043 band steps against 1.1, and its span ends 5.2 MHz and 6.7 MHz short of the ISM edges. doc/band_tiling_attempts.rst records the attempts and the changes not yet tried.
+The band tiling of the VCO tank (doc/band_tiling.rst, from `make tiling`) does not close yet with the stated 3 % error band on the tank inductance: the best tank reaches 1.057 band steps against 1.1, and its span ends 3.3 MHz and 6.6 MHz short of the ISM edges. It closes with a 2 % band. doc/band_tiling_attempts.rst records the attempts and the changes not yet tried.
 
 ## 5 Layout of the repository
 
