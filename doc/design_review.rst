@@ -22,8 +22,8 @@ Steps 1 and 2 build the primitive cells and the band tiling table, step 3 the sp
 steps 5 and 6 the VCO schematic and layout. Step 7 adds mismatch, the remaining faults and pushing
 in both directions, and step 8 adds phase noise.
 
-Four findings are covered now, in full or in part, by the first step (R6, M1, M5 and M6). All others
-wait for the steps named in their rows.
+Findings R6, M1, M5 and M6 are covered, in full or in part, by the first step, R1 and R2 by the
+second, and S2 in part by the spiral model. All others wait for the steps named in their rows.
 
 2 Serious findings
 ==================
@@ -248,4 +248,7 @@ built. Both findings are listed in the following table.
      - Serious
      - The spiral resistors carry the temperature coefficient of the metal, including the change of
        skin depth. Q at 125 C is compared with a hand calculation.
-     - Spiral model and its Q check at 125 C (step 3).
+     - The spiral model (lcosc/spiral/model.py) and its subcircuit writer, whose resistors carry
+       tc1 and tc2 fitted at -40 C, 27 C and 125 C. tests/test_spiral_model.py compares Rs and Q at
+       125 C with a hand calculation and runs the subcircuit in ngspice at 27 C and 125 C. The
+       spiral cells that use it are step 3.

@@ -1,0 +1,192 @@
+# ============================================================================
+# model.py                    closed-form model of the spiral inductors
+# ============================================================================
+
+import math
+import re
+from dataclasses import dataclass
+
+from .. import kit
+
+MU0      = 4e-7 * math.pi
+EPS0     = 8.854e-12
+TNOM     = 27.0
+# bulk aluminium; the kit's files give no temperature coefficient for the metals
+TCR_AL   = 3.9e-3
+
+# substrate per unit area under the trace (Yue and Wong's lumped model)
+SUB_C_F_PER_M2 = 1e-3 * 1e-15 / 1e-12
+SUB_G_S_PER_M2 = 1e-7 / 1e-12
+
+# current-sheet coefficients c1..c4 and modified Wheeler K1, K2 (Mohan et al.)
+SHEET   = {"square": (1.27, 2.07, 0.18, 0.13), "octagon": (1.07, 2.29, 0.00, 0.19)}
+WHEELER = {"square": (2.34, 2.75), "octagon": (2.25, 3.55)}
+PERIMETER = {"square": 4.0, "octagon": 8 * math.tan(math.pi / 8)}
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Metal stack of the kit
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Metal:
+    name:      str
+    rsh:       float   # ohm/sq at 27 C
+    thickness: float   # m
+    height:    float   # bottom above the substrate, m
+    er:        float   # relative permittivity below it
+
+
+def read_stack(path=None):
+    """Metals of the kit's ITF file, with their height over the substrate."""
+    path = path or kit.kit_root() / "libs.tech/parasitics/itf/sg13g2_typ.itf"
+    entries = []
+    for line in open(path, encoding="latin-1"):
+        match = re.match(r"\s*(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}", line)
+        if match:
+            fields = dict(re.findall(r"(\w+)\s*=\s*([-+.\w]+)", match.group(3)))
+            entries.append((match.group(1), match.group(2), fields))
+    metals = {}
+    for index, (kind, name, fields) in enumerate(entries):
+        if kind != "CONDUCTOR" or "RPSQ" not in fields:
+            continue
+        below = [f for k, n, f in entries[index + 1:] if k == "DIELECTRIC" and n != "Trench"]
+        try:
+            height = sum(float(f["THICKNESS"]) for f in below) * 1e-6
+            er = float(below[0]["ER"]) if below else 1.0
+            metals[name] = Metal(name, float(fields["RPSQ"]), float(fields["THICKNESS"]) * 1e-6,
+                                 height, er)
+        except (KeyError, ValueError) as error:
+            raise ModelError(f"{path}: {name} not understood ({error})") from None
+    for needed in ("TopMetal1", "TopMetal2"):
+        if needed not in metals:
+            raise ModelError(f"{path}: no CONDUCTOR {needed}")
+    return metals
+
+
+# ----------------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Spiral:
+    shape:    str      # square or octagon
+    turns:    int
+    width_um: float
+    space_um: float
+    inner_um: float    # inner diameter, side to side
+    scheme:   str      # single (TopMetal2) or parallel (TopMetal2 over TopMetal1)
+
+    def __post_init__(self):
+        if self.shape not in SHEET:
+            raise ModelError(f"shape {self.shape!r} is not square or octagon")
+        if self.scheme not in ("single", "parallel"):
+            raise ModelError(f"scheme {self.scheme!r} is not single or parallel")
+        if not isinstance(self.turns, int) or self.turns < 1:
+            raise ModelError(f"turns must be a whole number of at least 1, got {self.turns!r}")
+        if min(self.width_um, self.space_um, self.inner_um) <= 0:
+            raise ModelError("width, space and inner diameter must be positive")
+
+    @property
+    def outer_um(self):
+        return self.inner_um + 2 * self.turns * self.width_um + 2 * (self.turns - 1) * self.space_um
+
+    @property
+    def mean_um(self):
+        return (self.outer_um + self.inner_um) / 2
+
+    @property
+    def fill(self):
+        return (self.outer_um - self.inner_um) / (self.outer_um + self.inner_um)
+
+    @property
+    def length_um(self):
+        """Centre-line length: one mean perimeter a turn."""
+        return self.turns * PERIMETER[self.shape] * self.mean_um
+
+
+# ----------------------------------------------------------------------------
+# Inductance
+# ----------------------------------------------------------------------------
+
+def inductance_sheet(s: Spiral):
+    c1, c2, c3, c4 = SHEET[s.shape]
+    rho = s.fill
+    return MU0 * s.turns ** 2 * s.mean_um * 1e-6 * c1 / 2 * (math.log(c2 / rho) + c3 * rho + c4 * rho ** 2)
+
+
+def inductance_wheeler(s: Spiral):
+    k1, k2 = WHEELER[s.shape]
+    return k1 * MU0 * s.turns ** 2 * s.mean_um * 1e-6 / (1 + k2 * s.fill)
+
+
+# ----------------------------------------------------------------------------
+# Resistance
+# ----------------------------------------------------------------------------
+
+def metals_of(s: Spiral, stack):
+    return [stack["TopMetal2"]] + ([stack["TopMetal1"]] if s.scheme == "parallel" else [])
+
+
+def resistance(s: Spiral, stack, freq=0.0, temp=TNOM):
+    """Series resistance of the trace, the branches of a parallel scheme in parallel."""
+    conductance = 0.0
+    for metal in metals_of(s, stack):
+        rho = metal.rsh * metal.thickness * (1 + TCR_AL * (temp - TNOM))
+        thick = metal.thickness
+        if freq > 0:
+            delta = math.sqrt(rho / (math.pi * freq * MU0))
+            thick = delta * (1 - math.exp(-metal.thickness / delta))
+        conductance += (s.width_um * 1e-6) * thick / (rho * s.length_um * 1e-6)
+    return 1 / conductance
+
+
+# ----------------------------------------------------------------------------
+# Capacitance, substrate and Q
+# ----------------------------------------------------------------------------
+
+def oxide_capacitance(s: Spiral, stack):
+    lowest = metals_of(s, stack)[-1]
+    return EPS0 * lowest.er * s.width_um * s.length_um * 1e-12 / lowest.height
+
+
+def substrate(s: Spiral):
+    """Substrate capacitance and resistance of one end of the pi model."""
+    area = s.width_um * s.length_um * 1e-12
+    return area * SUB_C_F_PER_M2 / 2, 2 / (area * SUB_G_S_PER_M2)
+
+
+@dataclass(frozen=True)
+class Result:
+    l_h:      float
+    rs:       float
+    cox:      float
+    csub:     float
+    rsub:     float
+    q:        float
+    q_metal:  float   # the three factors of the VCO paper's equation (1)
+    q_sub:    float
+    q_self:   float
+
+
+def evaluate(s: Spiral, stack, freq=2.44e9, temp=TNOM):
+    l_h = inductance_sheet(s)
+    rs = resistance(s, stack, freq, temp)
+    cox = oxide_capacitance(s, stack)
+    csub, rsub = substrate(s)
+    w = 2 * math.pi * freq
+
+    # shunt branch of one end, Cox in series with Rsub // Csub, as Rp // Cp
+    rp = 1 / (w ** 2 * cox ** 2 * rsub) + rsub * (cox + csub) ** 2 / cox ** 2
+    cp = cox * (1 + w ** 2 * (cox + csub) * csub * rsub ** 2) / (1 + w ** 2 * (cox + csub) ** 2 * rsub ** 2)
+
+    # no interwinding capacitance in this model (Cs = 0)
+    cs = 0.0
+    q_metal = w * l_h / rs
+    q_sub = rp / (rp + ((w * l_h / rs) ** 2 + 1) * rs)
+    q_self = 1 - rs ** 2 * (cs + cp) / l_h - w ** 2 * l_h * (cs + cp)
+    return Result(l_h, rs, cox, csub, rsub, q_metal * q_sub * q_self, q_metal, q_sub, q_self)
