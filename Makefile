@@ -23,7 +23,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=netlist/%.spice)
 
 .PHONY: all venv netlist layout build signoff-vco signoff-primitives signoff-primitives_crossings \
-        tiling test unit pending clean
+        tiling table2 test unit pending clean
 
 # ----------------------------------------------------------------------------
 # Main job: build from source and sign off the VCO
@@ -72,6 +72,10 @@ tiling: build
 	signoff run signoff/primitives_crossings.toml || true
 	$(PY) flow/capacitance.py signoff/primitives.toml signoff/primitives_crossings.toml
 	$(PY) flow/tiling.py
+
+# spiral model on the paper's geometry, beside its Table 2
+table2: venv
+	$(PY) flow/spiral_table2.py
 
 # ----------------------------------------------------------------------------
 # Tests: CI calls this

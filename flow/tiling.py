@@ -111,6 +111,15 @@ def main():
     table(lines, ("Code", "f at 0 V (GHz)", "f at 1.08 V (GHz)", "Width (MHz)",
                   "Step from code above (MHz)", "Width/step"), rows)
 
+    lines += ["The bands at every locked corner, nominal inductance and Q, are listed below",
+              "(f at 0 V to f at 1.08 V, GHz).", ""]
+    rows = []
+    per_corner = {c: sizing.bands(chosen, sizing.corner_values(data, c, chosen.unit)) for c in LOCKED}
+    for code in range(sizing.CODES):
+        rows.append((code,) + tuple(f"{per_corner[c][code][0]:.4f} to {per_corner[c][code][1]:.4f}"
+                                    for c in LOCKED))
+    table(lines, ("Code",) + LOCKED, rows)
+
     lines += ["3 Crossings", "===========", "",
               "The chosen tank at the crossing corners, over the same inductance band and Q range,",
               "is given below. A corner that does not close is an open item.", ""]

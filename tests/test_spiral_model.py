@@ -138,3 +138,14 @@ def test_temperature_fit_is_exact_at_its_points(stack):
         assert r0 * (1 + tc1 * dt + tc2 * dt * dt) == pytest.approx(
             model.resistance(TANK, stack, 2.44e9, temp), rel=1e-9)
     assert 0 < tc1 < model.TCR_AL
+
+
+def test_table2_comparison_is_current(tmp_path):
+    import subprocess
+    import sys
+    from conftest import ROOT
+    out = tmp_path / "spiral_table2.rst"
+    done = subprocess.run([sys.executable, "flow/spiral_table2.py", str(out)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == (ROOT / "doc" / "spiral_table2.rst").read_text()

@@ -30,6 +30,7 @@ The two commands below do all of the set-up, including the Python environment.
 
 `make netlist` rewrites the committed schematics in netlist/ after a change of a generator. The sign-off compares them with freshly generated ones.
 `make tiling` runs the tuning cells at the five locked corners and six crossings (signoff/primitives_crossings.toml), writes doc/cell_capacitance.csv and writes the band tiling table doc/band_tiling.rst. It is run outside CI, and a unit test checks that the committed table follows from the committed capacitances.
+`make table2` writes doc/spiral_table2.rst, the spiral model on the geometry of the VCO paper's Table 1 beside the paper's Table 2.
 
 ## 3 Tools
 
@@ -73,7 +74,7 @@ The repository is organised as follows.
 
 | Path | Contents |
 |---|---|
-| lcosc/ | The library: kit names and layers, drawing helpers, primitives (parameters, netlists, layouts), VCO sizing, SPICE reader, hand calculations |
+| lcosc/ | The library: kit names and layers, drawing helpers, primitives (parameters, netlists, layouts), VCO sizing, spiral model, SPICE reader, hand calculations |
 | flow/ | Entry scripts for the netlists (venv Python) and the layouts (KLayout) |
 | netlist/ | Generated SPICE schematics, each naming its generator |
 | benches/ | ngspice decks run by signoff |
