@@ -80,6 +80,6 @@ The repository is organised as follows.
 | benches/ | ngspice decks run by signoff |
 | signoff/ | Configurations, locked limits and the list of open items |
 | tests/ | pytest, with tests/cases for inputs written here |
-| doc/ | Design review table, band tiling table and its attempts, capacitance table |
+| doc/ | Design review table, band tiling table and its attempts, capacitance table, spiral model against the paper |
 
 GDS, waveforms and extraction output stay in build/ and are not committed.
