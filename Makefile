@@ -19,9 +19,6 @@ PY     := $(VENV)/bin/python
 CELLS  := hbt_pair_nx4 hbt_pair_nx8 tail_mirror_1x8 tail_mirror_1x40 \
           capbank_unit_c200 capbank_unit_c400 varactor_array_n8 varactor_array_n16
 
-GDS      := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=netlist/%.spice)
-
 .PHONY: all venv netlist layout build signoff-vco signoff-primitives signoff-primitives_crossings \
         tiling table2 test unit pending clean
 
