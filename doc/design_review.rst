@@ -77,7 +77,10 @@ following table.
        The model subcircuit carries the kit pins and parameters. A spiral that the deck cannot read
        is mended in the generator and is not listed as a tool fault.
      - signoff LVS of both schemes at two turn counts, and an ngspice run of a kit-style inductor3
-       instance on the model (step 3).
+       instance on the model (step 3). The single-scheme octagon of lcosc/spiral/layout.py is read
+       by the kit deck with its own sizes at 2, 3 and 4 turns in a scratch signoff run; the kit's
+       inductor3 PCell at 3 turns is not (w 6.145 um, s 0 and d 148.83 um for 8 um, 2.5 um and
+       120 um), which confirms the finding.
    * - R4 Plain Magic extraction of the VCO
      - A plain Magic run leaves one emitter of each npn13G2 unconnected and swaps le and we. signoff
        mends this only in the extraction that it makes itself. A project netlist of about 200 HBTs
