@@ -13,17 +13,22 @@ sys.path.insert(0, str(Path.cwd()))
 
 from lcosc.primitives import SIZES
 from lcosc.primitives.layout import draw
+from lcosc.spiral import model as spiral_model
+from lcosc.spiral.layout import inductor3
 
 out = Path(globals().get("out", "build/gds"))
 names = globals().get("cells", "").split() or list(SIZES)
 out.mkdir(parents=True, exist_ok=True)
 
 for name in names:
-    if name not in SIZES:
-        raise RuntimeError(f"layout: no cell named {name!r}")
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    top = draw(layout, SIZES[name])
+    if name in SIZES:
+        top = draw(layout, SIZES[name])
+    elif name in spiral_model.SIZES:
+        top = inductor3(layout, spiral_model.SIZES[name], name)
+    else:
+        raise RuntimeError(f"layout: no cell named {name!r}")
     layout.write(str(out / f"{name}.gds"))
     print(f"layout: {out / name}.gds  {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")

@@ -12,7 +12,7 @@ from test_layout import klayout
 @pytest.fixture(scope="module")
 def spirals(tmp_path_factory):
     out = tmp_path_factory.mktemp("spirals")
-    done = klayout("flow/spiral_layout.py", "-rd", f"out={out}")
+    done = klayout("flow/layout.py", "-rd", f"out={out}", "-rd", "cells=spiral_n2 spiral_n3 spiral_n4")
     assert done.returncode == 0, done.stdout + done.stderr
     summaries = {}
     for name in ("spiral_n2", "spiral_n3", "spiral_n4"):

@@ -190,3 +190,14 @@ def evaluate(s: Spiral, stack, freq=2.44e9, temp=TNOM):
     q_sub = rp / (rp + ((w * l_h / rs) ** 2 + 1) * rs)
     q_self = 1 - rs ** 2 * (cs + cp) / l_h - w ** 2 * l_h * (cs + cp)
     return Result(l_h, rs, cox, csub, rsub, q_metal * q_sub * q_self, q_metal, q_sub, q_self)
+
+
+# ----------------------------------------------------------------------------
+# Built sizes
+# ----------------------------------------------------------------------------
+
+SIZES = {
+    "spiral_n2": Spiral("octagon", 2, 8.0, 2.5, 120.0, "single"),
+    "spiral_n3": Spiral("octagon", 3, 8.0, 2.5, 130.0, "single"),
+    "spiral_n4": Spiral("octagon", 4, 6.0, 2.5, 140.0, "single"),
+}

@@ -17,7 +17,7 @@ The following cells are built and signed off in `signoff/primitives.toml`.
 
 The mirror's reference device is diode-connected on IREF, and the output gates sit on GATE, so that an enable switch can be placed between the two.
 The bank unit is on when BIT is high and BITB low. The pull-ups then carry no current.
-The VCO and the guard ring are not built yet, and of the spiral library only the model and a first generator of the single-scheme octagonal inductor3 exist (`klayout -zz -r flow/spiral_layout.py`). Each open part is a row of `signoff/pending`.
+The VCO and the guard ring are not built yet, and of the spiral library only the model and a first generator of the single-scheme octagonal inductor3 exist (`klayout -zz -r flow/layout.py -rd cells="spiral_n2 spiral_n3 spiral_n4"`). Each open part is a row of `signoff/pending`.
 
 ## 2 Use
 
