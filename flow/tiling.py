@@ -60,7 +60,7 @@ def main():
     locked = sizing.Case("locked", LOCKED, L_BAND, Q_RANGE)
     every = sizing.Case("every", LOCKED + crossings, L_BAND, Q_RANGE)
 
-    # attempts
+    # search variants
     first = sizing.search(data, [every], L_GRID, N_GRID, couples=(10,))[1]
     second = sizing.search(data, [every], L_GRID, N_GRID, couples=(10, 12, 15, 20, 30))[1]
     chosen = sizing.search(data, [locked], L_GRID, N_GRID, couples=(10,))[1]
@@ -132,9 +132,9 @@ def main():
               "side, both unit sizes and an LSB of one to three units, on the same capacitances.",
               "The tank chosen in section 1 is variant C.", ""]
     rows = []
-    for label, tank, case in (("A, every corner, coupling 10", first, every),
-                              ("B, every corner, coupling 10 to 30", second, every),
-                              ("C, locked corners, coupling 10", chosen, locked)):
+    for label, tank in (("A, every corner, coupling 10", first),
+                        ("B, every corner, coupling 10 to 30", second),
+                        ("C, locked corners, coupling 10", chosen)):
         for check in (locked, every):
             results = sizing.evaluate(tank, data, check.corners, check.l_band, check.q_range)
             rows.append((label, tank_text(tank), check.name,
@@ -150,7 +150,8 @@ def main():
     rows = []
     for band in (0.0, 0.01, 0.02, L_BAND):
         case = sizing.Case("band", LOCKED, band, Q_RANGE)
-        tank = sizing.search(data, [case], L_GRID, N_GRID, couples=(10,))[1]
+        tank = chosen if band == L_BAND else sizing.search(data, [case], L_GRID, N_GRID,
+                                                           couples=(10,))[1]
         results = sizing.evaluate(tank, data, LOCKED, band, Q_RANGE)
         rows.append((f"{100 * band:g} %", tank_text(tank), f"{min(r.worst_ratio for r in results):.3f}",
                      f"{min(r.low_margin_mhz for r in results):.1f}",

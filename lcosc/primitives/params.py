@@ -18,6 +18,15 @@ def _need(condition, message):
         raise ParameterError(message)
 
 
+def _check_cmim(name, side_um, label):
+    _need(side_um >= kit.CMIM_MIN_UM,
+          f"{name}: {label} side {side_um} um is under the kit minimum {kit.CMIM_MIN_UM} um")
+    _need(side_um ** 2 * kit.CMIM_F_PER_UM2 <= kit.CMIM_MAX_F,
+          f"{name}: {label} of {side_um} um is over the PCell maximum of "
+          f"{kit.CMIM_MAX_F * 1e12:.0f} pF")
+    _need(_on_grid(side_um, 5), f"{name}: {label} side is not on the 5 nm grid")
+
+
 def _check_rppd(p):
     _need(p.res_l_um >= kit.RPPD_MIN_UM,
           f"{p.name}: rppd length {p.res_l_um} um is under the kit minimum {kit.RPPD_MIN_UM} um")
@@ -131,13 +140,7 @@ class CapbankUnit:
     res_w_um = 0.5
 
     def __post_init__(self):
-        _need(self.cap_w_um >= kit.CMIM_MIN_UM,
-              f"{self.name}: cap_cmim side {self.cap_w_um} um is under the kit minimum "
-              f"{kit.CMIM_MIN_UM} um")
-        _need(self.cap_area_um2 * kit.CMIM_F_PER_UM2 <= kit.CMIM_MAX_F,
-              f"{self.name}: cap_cmim of {self.cap_w_um} um is over the PCell maximum of "
-              f"{kit.CMIM_MAX_F * 1e12:.0f} pF")
-        _need(_on_grid(self.cap_w_um, 5), f"{self.name}: cap side is not on the 5 nm grid")
+        _check_cmim(self.name, self.cap_w_um, "cap_cmim")
         _need(isinstance(self.switch_ng, int) and not isinstance(self.switch_ng, bool)
               and self.switch_ng >= 1,
               f"{self.name}: switch_ng must be a whole number of at least 1")
@@ -174,17 +177,11 @@ class VaractorArray:
         _need(isinstance(self.n_per_side, int) and not isinstance(self.n_per_side, bool)
               and self.n_per_side >= 1,
               f"{self.name}: n_per_side must be a whole number of at least 1, got {self.n_per_side!r}")
-        _need(self.couple_w_um >= kit.CMIM_MIN_UM,
-              f"{self.name}: coupling cap side {self.couple_w_um} um is under the kit minimum "
-              f"{kit.CMIM_MIN_UM} um")
-        _need(self.couple_w_um ** 2 * kit.CMIM_F_PER_UM2 <= kit.CMIM_MAX_F,
-              f"{self.name}: coupling cap of {self.couple_w_um} um is over the PCell maximum of "
-              f"{kit.CMIM_MAX_F * 1e12:.0f} pF")
-        _need(_on_grid(self.couple_w_um, 5), f"{self.name}: coupling cap side is not on the 5 nm grid")
+        _check_cmim(self.name, self.couple_w_um, "coupling cap")
         _check_rppd(self)
-        ratio = self.couple_w_um ** 2 * kit.CMIM_F_PER_UM2 / (self.n_per_side * kit.NPN13G2_NX10_CBC_F)
-        _need(ratio >= 10,
-              f"{self.name}: coupling ratio {ratio:.1f} is under 10 (Cc over the junction capacitance)")
+        _need(self.coupling_ratio >= 10,
+              f"{self.name}: coupling ratio {self.coupling_ratio:.1f} is under 10 "
+              f"(Cc over the junction capacitance)")
 
     @property
     def coupling_ratio(self):

@@ -4,7 +4,10 @@
 
 import csv
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
+
+from .. import kit
+from ..primitives.params import SIZES
 
 # ----------------------------------------------------------------------------
 # Band and limits
@@ -15,8 +18,9 @@ ISM_HIGH_GHZ  = 2.4835
 CENTRE_GHZ    = 2.44175
 MIN_TILE      = 1.1      # band width over the step to the next code
 CODES         = 8
-VARACTOR_CELL = 16       # devices a side of the cell whose C the table holds
-CELL_COUPLE_FF = 46.5 ** 2 * 1.5   # its coupling cap_cmim, nominal
+CELL          = SIZES["varactor_array_n16"]   # the varactor cell whose C the table holds
+VARACTOR_CELL = CELL.n_per_side
+CELL_COUPLE_FF = CELL.couple_w_um ** 2 * kit.CMIM_F_PER_UM2 * 1e15
 PAIR_CELL     = "nx8"
 MIM_UNIT      = "c400"   # bank unit whose Con gives the MIM corner factor
 
@@ -128,7 +132,8 @@ class Tank:
 
 
 def frequency_ghz(l_nh, c_ff):
-    return 1e-9 / (2 * math.pi * math.sqrt(l_nh * 1e-9 * c_ff * 1e-15))
+    """Resonance of L and C; takes numbers or numpy arrays."""
+    return 1e-9 / (2 * math.pi * (l_nh * 1e-9 * c_ff * 1e-15) ** 0.5)
 
 
 def bands(tank, values, l_scale=1.0):
@@ -214,7 +219,7 @@ def l_scales(l_band, q_range):
         raise ValueError(f"inductor Q range {q_range} must lie above 1")
     q_low, q_high = min(q_range), max(q_range)
     return [(1 - l_band) / (1 - 1 / q_high ** 2),
-            1 / (1 - 1 / ((q_low * q_high) ** 0.5) ** 2),
+            1 / (1 - 1 / (q_low * q_high)),
             (1 + l_band) / (1 - 1 / q_low ** 2)]
 
 
@@ -273,9 +278,8 @@ def search(table, cases, l_values, n_values, units=("c200", "c400"), lsb=(1, 2, 
                             for code in range(CODES):
                                 bank = probe.bank_ff(v, code)
                                 for end in (0, 1):
-                                    c_ff = fixed + bank + var[end] * n_grid
-                                    f[code, end] = 1e-9 / (2 * np.pi * np.sqrt(
-                                        l_grid * scale * 1e-9 * c_ff * 1e-15))
+                                    f[code, end] = frequency_ghz(l_grid * scale,
+                                                                 fixed + bank + var[end] * n_grid)
                             width = f[1:, 1] - f[1:, 0]
                             step = f[:-1, 0] - f[1:, 0]
                             ratio = (width / step).min(axis=0)
