@@ -59,7 +59,10 @@ def main():
         for corner, figure, value, netlist in rows:
             if netlist != "layout":
                 raise SystemExit(f"capacitance: {figure} at {corner} is from the {netlist}, not the layout")
-            table.setdefault((corner, figure), value)
+            # a corner that both runs hold must agree, since both extract the same cells
+            if table.setdefault((corner, figure), value) != value:
+                raise SystemExit(f"capacitance: {figure} at {corner} is {table[(corner, figure)]} "
+                                 f"in one run and {value} in {config}")
         sources.append(f"signoff run {config}")
 
     corners = sorted({corner for corner, _ in table})

@@ -42,3 +42,16 @@ def test_bad_runs_fail(tmp_path, case, message):
     assert done.returncode != 0
     assert message in done.stderr
     assert not out.exists()
+
+
+def test_runs_that_disagree_fail(tmp_path):
+    runs = tmp_path / "runs"
+    for name, case in (("primitives", "good.csv"), ("primitives_crossings", "good_other_coff.csv")):
+        (runs / name / "spec").mkdir(parents=True)
+        shutil.copy(CASES / "values" / case, runs / name / "spec" / "values.csv")
+    done = subprocess.run([sys.executable, "flow/capacitance.py", "--runs", str(runs),
+                           "--out", str(tmp_path / "table.csv"), "signoff/primitives.toml",
+                           "signoff/primitives_crossings.toml"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "bank.coff_c200_ff at tt is 12.0 in one run and 12.5" in done.stderr
