@@ -18,9 +18,12 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  := hbt_pair_nx4 hbt_pair_nx8 tail_mirror_1x8 tail_mirror_1x40 \
           capbank_unit_c200 capbank_unit_c400 varactor_array_n8 varactor_array_n16
+SPIRALS := spiral_n2 spiral_n3 spiral_n4 spiral_p2 spiral_p3 spiral_p3_shield \
+           spiral_sq3 spiral_two_n3
 
-.PHONY: all venv netlist layout build signoff-vco signoff-primitives signoff-primitives_crossings \
-        tiling table2 test unit pending clean
+.PHONY: all venv netlist layout build geometry signoff-vco signoff-primitives \
+        signoff-primitives_crossings signoff-spirals spiral-datasheet tiling table2 benchmark test unit \
+        pending clean
 
 # ----------------------------------------------------------------------------
 # Main job: build from source and sign off the VCO
@@ -38,22 +41,27 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 netlist: venv
-	$(PY) flow/netlist.py --out netlist $(CELLS)
+	$(PY) flow/netlist.py --out netlist $(CELLS) $(SPIRALS)
 
-build/netlist/.done: venv $(wildcard lcosc/*.py lcosc/primitives/*.py) flow/netlist.py
-	$(PY) flow/netlist.py --out build/netlist $(CELLS)
+# the spirals' extracted netlists come from the model, not from Magic
+build/netlist/.done: venv $(wildcard lcosc/*.py lcosc/primitives/*.py lcosc/spiral/*.py) flow/netlist.py
+	$(PY) flow/netlist.py --out build/netlist --extracted build/spiral $(CELLS) $(SPIRALS)
 	touch $@
 
 layout:
-	klayout -zz -r flow/layout.py -rd out=build/gds -rd cells="$(CELLS)"
+	klayout -zz -r flow/layout.py -rd out=build/gds -rd cells="$(CELLS) $(SPIRALS)"
 
 build: build/netlist/.done layout
+
+# spiral GDS against the generator's parameters
+geometry: layout
+	klayout -zz -r flow/spiral_geometry.py -rd dir=build/gds -rd cells="$(SPIRALS)"
 
 # ----------------------------------------------------------------------------
 # Sign-off runs, timed
 # ----------------------------------------------------------------------------
 
-signoff-primitives signoff-primitives_crossings signoff-vco: signoff-%:
+signoff-primitives signoff-primitives_crossings signoff-spirals signoff-vco: signoff-%:
 	@start=$$(date +%s); \
 	rc=0; signoff run signoff/$*.toml || rc=$$?; \
 	echo "signoff $*: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores, exit $$rc"; \
@@ -74,13 +82,21 @@ tiling: build
 table2: venv
 	$(PY) flow/spiral_table2.py
 
+# spiral datasheet from the last spirals sign-off, which its test case records
+spiral-datasheet: venv
+	$(PY) flow/spiral_datasheet.py build/signoff/spirals doc/spirals.rst tests/cases/spiral_run
+
+# time of the spiral model over 1000 geometries, a report
+benchmark: venv
+	$(PY) flow/spiral_benchmark.py
+
 # ----------------------------------------------------------------------------
 # Tests: CI calls this
 # ----------------------------------------------------------------------------
 
 test: venv
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory unit build signoff-primitives signoff-vco pending; \
+	$(MAKE) --no-print-directory unit build geometry signoff-primitives signoff-spirals signoff-vco pending; \
 	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"
 
 unit: venv

@@ -76,11 +76,16 @@ following table.
      - Crossings run in TopMetal1 with the shunt broken at each crossing, as in the kit inductor3.
        The model subcircuit carries the kit pins and parameters. A spiral that the deck cannot read
        is mended in the generator and is not listed as a tool fault.
-     - signoff LVS of both schemes at two turn counts, and an ngspice run of a kit-style inductor3
-       instance on the model (step 3). The single-scheme octagon of lcosc/spiral/layout.py is read
-       by the kit deck with its own sizes at 2, 3 and 4 turns in a scratch signoff run; the kit's
-       inductor3 PCell at 3 turns is not (w 6.145 um, s 0 and d 148.83 um for 8 um, 2.5 um and
-       120 um), which confirms the finding.
+     - signoff/spirals.toml signs off eight spiral cells (single and parallel scheme at two and
+       three turns, four single turns, one with the Metal1 shield, one square outline and one
+       inductor2) with DRC, LVS by the kit deck with w, s, d and nr_r compared, and the model as
+       each cell's extracted netlist. tests/test_spiral_layout.py checks one TopMetal2 piece a turn
+       (the deck counts turns so) and the recognition texts, and tests/test_spiral_model.py runs a
+       kit-style ``XL1 a c b sub inductor3 w=... s=... d=... nr_r=...`` line in ngspice and two
+       geometries in one deck. ngspice cannot run the deck's ``L1`` form, which is the LVS form only.
+       The kit's inductor3 PCell at 3 turns is not read with its own sizes (w 6.145 um, s 0 and
+       d 148.83 um for 8 um, 2.5 um and 120 um, in an earlier scratch run), which confirms the
+       finding.
    * - R4 Plain Magic extraction of the VCO
      - A plain Magic run leaves one emitter of each npn13G2 unconnected and swaps le and we. signoff
        mends this only in the extraction that it makes itself. A project netlist of about 200 HBTs
@@ -255,3 +260,44 @@ built. Both findings are listed in the following table.
        tc1 and tc2 fitted at -40 C, 27 C and 125 C. tests/test_spiral_model.py compares Rs and Q at
        125 C with a hand calculation and runs the subcircuit in ngspice at 27 C and 125 C. The
        spiral cells that use it are step 3.
+
+5 Spiral library
+================
+
+Two faults were found while the spiral library was built. Each would have passed the sign-off
+unseen. Both are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1 Closed substrate ring
+     - The first spiral generator drew the B tie as a closed p+ ring with Metal1 around the spiral,
+       about 20 um outside it. That ring is a shorted turn. A hand estimate, with about 50 ohm of
+       ring and a mutual inductance near 0.8 nH, gives about 3 ohm reflected into a spiral of
+       4.4 ohm at 2.44 GHz. No netlist holds the ring's coupling, so neither LVS nor the benches
+       can see it.
+     - Serious
+     - The ring is opened on its left side, and the shield's frame is opened at the bottom. The
+       shield meets the ring through one strap, so Metal1 holds no loop.
+     - tests/test_spiral_layout.py requires the Metal1 of every spiral cell to be one piece with no
+       hole.
+   * - P2 One model for every spiral cell
+     - signoff moves a subcircuit defined inside a cell's extracted netlist to the top of the
+       netlist that it simulates. With one ``inductor3`` model per cell, ngspice keeps the first
+       definition ("redefinition of .subckt inductor3, ignored"), and every inductor3 cell of
+       signoff/spirals.toml read 1.06 nH, the inductance of spiral_n2.
+     - Serious
+     - One model, netlist/inductors.spice, serves every cell through spice.include. Each instance
+       in an extracted netlist carries l, r, tc1 and tc2 of its geometry, as parameters of the kit
+       device. An instance with the kit's sizes alone gets the kit's own form (an octagon in
+       TopMetal2) from the same expressions as the model.
+     - The spec rows of signoff/spirals.toml, whose L spans 1.06 nH to 4.71 nH across the cells,
+       and tests/test_spiral_model.py (two geometries in one deck, the kit-style line at 27 C and
+       125 C).
+

@@ -3,7 +3,9 @@
 # ============================================================================
 # Run as: klayout -zz -r flow/layout.py -rd out=build/gds [-rd cells="a b"]
 
+import json
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import klayout.db as db
@@ -14,7 +16,7 @@ sys.path.insert(0, str(Path.cwd()))
 from lcosc.primitives import SIZES
 from lcosc.primitives.layout import draw
 from lcosc.spiral import model as spiral_model
-from lcosc.spiral.layout import inductor3
+from lcosc.spiral.layout import draw as draw_spiral
 
 out = Path(globals().get("out", "build/gds"))
 names = globals().get("cells", "").split() or list(SIZES)
@@ -27,7 +29,10 @@ for name in names:
     if name in SIZES:
         top = draw(layout, SIZES[name])
     elif name in spiral_model.SIZES:
-        top = inductor3(layout, spiral_model.SIZES[name], name)
+        spiral = spiral_model.SIZES[name]
+        top = draw_spiral(layout, spiral, name)
+        # parameters beside the GDS, for the geometry check
+        (out / f"{name}.json").write_text(json.dumps(dict(asdict(spiral), name=name, outer_um=spiral.outer_um), indent=1) + "\n")
     else:
         raise RuntimeError(f"layout: no cell named {name!r}")
     layout.write(str(out / f"{name}.gds"))

@@ -2,16 +2,24 @@
 # test_spiral_model.py        spiral model against second calculations
 # ============================================================================
 
+import dataclasses
 import math
+import subprocess
+import sys
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from lcosc.spiral import model
-from lcosc.spiral.model import Metal, ModelError, Spiral
-from lcosc.spiral.netlist import inductor3, temperature_fit
+from lcosc.spiral.model import SIZES, Metal, ModelError, Spiral
+from lcosc.spiral.netlist import extracted, library, schematic, temperature_fit, values
 
-TANK = Spiral("octagon", 3, 8.0, 2.5, 120.0, "single")
+sys.path.insert(0, str(ROOT / "flow"))
+import spirals_deck  # noqa: E402
+
+TANK   = Spiral("octagon", 3, 8.0, 2.5, 120.0, "single")
+SHIELD = Spiral("octagon", 3, 8.0, 2.5, 140.0, "parallel", shield=True)
+N3     = Spiral("octagon", 3, 8.0, 2.5, 130.0, "single")
 
 
 @pytest.fixture(scope="module")
@@ -43,13 +51,21 @@ def test_missing_stack_fails(tmp_path):
 @pytest.mark.parametrize("changes, message", [({"shape": "hexagon"}, "shape"),
                                               ({"scheme": "triple"}, "scheme"),
                                               ({"turns": 0}, "turns"),
-                                              ({"width_um": 0.0}, "positive")])
+                                              ({"width_um": 0.0}, "positive"),
+                                              ({"device": "inductor4"}, "device"),
+                                              ({"shield_slot_um": 4.0}, "slot"),
+                                              ({"shield_slot_um": 0.0}, "slot")])
 def test_bad_geometry_fails(changes, message):
     values = dict(shape="octagon", turns=3, width_um=8.0, space_um=2.5, inner_um=120.0,
                   scheme="single")
     values.update(changes)
     with pytest.raises(ModelError, match=message):
         Spiral(**values)
+
+
+def test_shield_slot_just_inside_its_pitch():
+    assert Spiral("octagon", 3, 8.0, 2.5, 120.0, "single", shield=True,
+                  shield_pitch_um=4.0, shield_slot_um=3.999).shield
 
 
 # ----------------------------------------------------------------------------
@@ -107,12 +123,12 @@ def test_parallel_branch_lowers_rs_on_the_papers_geometry():
 # Written subcircuit against ngspice
 # ----------------------------------------------------------------------------
 
-def q_deck(text, temp):
+def q_deck(text, name, temp):
     return "\n".join([
         "* spiral model, one port with LB grounded",
         text,
         f".temp {temp}",
-        "x1 a c 0 0 inductor3",
+        f"x1 a c 0 0 {name}",
         "i1 0 a dc 0 ac 1",
         ".control",
         "ac lin 1 2.44g 2.44g",
@@ -123,11 +139,11 @@ def q_deck(text, temp):
     ]) + "\n"
 
 
-@pytest.mark.parametrize("temp", [27, 125])
-def test_q_against_ngspice(ngspice, stack, temp):
-    text = inductor3(TANK, stack)
-    figures = ngspice(q_deck(text, temp), f"q{temp}")
-    assert figures["q_spice"] == pytest.approx(model.evaluate(TANK, stack, temp=temp).q, rel=0.01)
+@pytest.mark.parametrize("spiral, temp", [(TANK, 27), (TANK, 125), (SHIELD, 27)])
+def test_q_against_ngspice(ngspice, stack, spiral, temp):
+    text = library(stack) + extracted("tank", spiral, stack)
+    figures = ngspice(q_deck(text, "tank", temp), f"q{temp}")
+    assert figures["q_spice"] == pytest.approx(model.evaluate(spiral, stack, temp=temp).q, rel=0.01)
 
 
 def test_temperature_fit_is_exact_at_its_points(stack):
@@ -141,11 +157,259 @@ def test_temperature_fit_is_exact_at_its_points(stack):
 
 
 def test_table2_comparison_is_current(tmp_path):
-    import subprocess
-    import sys
-    from conftest import ROOT
     out = tmp_path / "spiral_table2.rst"
     done = subprocess.run([sys.executable, "flow/spiral_table2.py", str(out)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert out.read_text() == (ROOT / "doc" / "spiral_table2.rst").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Shield
+# ----------------------------------------------------------------------------
+
+def test_shield_capacitance_by_hand(stack):
+    # winding of 3 turns round 140 um: band (198 - 140) / 2 = 29 um wide, mean perimeter
+    # 8 tan(22.5 deg) * 169 um = 560.02 um. TopMetal1 bottom 6.43 um (ox5 1.34, ox4..ox2
+    # 3 x 1.03, ox1 0.92, dummyOx 0.64, nitride 0.04, fox 0.40); Metal1 top 1.08 + 0.42 =
+    # 1.50 um, so h = 4.93 um; t = TopMetal2 top 14.23 - 6.43 = 7.80 um.
+    # 1.15 * 29 / 4.93 = 6.7647; 2.80 * (7.80 / 4.93)^0.222 = 3.1002; sum 9.8649.
+    # 8.854e-12 * 4.1 * 560.02e-6 * 9.8649 = 200.55 fF, half at each end.
+    assert model.oxide_capacitance(SHIELD, stack) * 1e15 == pytest.approx(200.55, rel=0.002)
+    # without it the plane is the substrate 6.43 um down: 1.15 * 29 / 6.43 = 5.1866,
+    # 2.80 * (7.80 / 6.43)^0.222 = 2.9227, sum 8.1093, so 164.86 fF
+    bare = Spiral("octagon", 3, 8.0, 2.5, 140.0, "parallel")
+    assert model.oxide_capacitance(bare, stack) * 1e15 == pytest.approx(164.86, rel=0.002)
+
+    result = model.evaluate(SHIELD, stack)
+    assert result.cox * 1e15 == pytest.approx(100.27, rel=0.002)
+    assert result.cp == result.cox and math.isinf(result.rp) and result.q_sub == 1.0
+    assert result.q == pytest.approx(result.q_metal * result.q_self)
+
+
+def test_unshielded_end_by_hand(stack):
+    # 3 turns round 130 um: band 29 um, mean perimeter 8 tan(22.5 deg) * 159 = 526.88 um,
+    # TopMetal2 11.23 um over the substrate and 3 um thick:
+    # 1.15 * 29 / 11.23 = 2.9697, 2.80 * (3 / 11.23)^0.222 = 2.0888, sum 5.0585;
+    # 8.854e-12 * 4.1 * 526.88e-6 * 5.0585 = 96.75 fF, 48.38 fF at each end.
+    # Substrate under the trace: 1580.64 um x 8 um = 12645.1 um2, half an end:
+    # Csub 6322.6 um2 * 1e-3 fF/um2 = 6.32 fF and Rsub 1 / (6322.6 um2 * 1e-7 S/um2) = 1582 ohm
+    result = model.evaluate(N3, stack)
+    assert result.cox * 1e15 == pytest.approx(48.38, rel=0.002)
+    assert result.csub * 1e15 == pytest.approx(6.32, rel=0.002)
+    assert result.rsub == pytest.approx(1582, rel=0.002)
+
+
+def test_shield_needs_metal1():
+    short = model.read_stack(CASES / "itf_no_metal1.itf")
+    assert model.evaluate(dataclasses.replace(SHIELD, shield=False), short).q > 0
+    with pytest.raises(ModelError, match="needs Metal1"):
+        model.evaluate(SHIELD, short)
+    with pytest.raises(ModelError, match="needs Metal1"):
+        extracted("cell", SHIELD, short)
+
+
+def test_shield_must_lie_under_the_spiral(stack):
+    lowest = stack["TopMetal1"]
+    flush = dict(stack, Metal1=Metal("Metal1", 0.11, 0.42e-6, lowest.height - 0.42e-6, 4.1))
+    with pytest.raises(ModelError, match="does not lie under"):
+        model.oxide_capacitance(SHIELD, flush)
+    below = dict(stack, Metal1=Metal("Metal1", 0.11, 0.42e-6, lowest.height - 0.43e-6, 4.1))
+    assert model.oxide_capacitance(SHIELD, below) > 0
+
+
+# ----------------------------------------------------------------------------
+# Kit's own estimates at its default geometries
+# ----------------------------------------------------------------------------
+
+KIT_INDUCTOR3 = Spiral("octagon", 2, 2.0, 2.1, 25.84, "single")
+KIT_INDUCTOR2 = Spiral("octagon", 1, 2.0, 2.1, 15.48, "single", device="inductor2")
+
+
+@pytest.mark.parametrize("spiral, l_estim", [(KIT_INDUCTOR3, 221.5e-12), (KIT_INDUCTOR2, 33.303e-12)])
+def test_inductance_against_kit_estimate(spiral, l_estim):
+    assert model.inductance_sheet(spiral) == pytest.approx(l_estim, rel=0.10)
+
+
+@pytest.mark.parametrize("spiral, r_estim", [
+    (KIT_INDUCTOR3, 1.386),
+    pytest.param(KIT_INDUCTOR2, 0.5777, marks=pytest.mark.xfail(
+        strict=True, reason="the model gives 0.319 ohm for the one turn; the kit's PCell adds "
+                            "two TopMetal2 leads about 33 um long (0.36 ohm) that it leaves out")),
+])
+def test_dc_resistance_against_kit_estimate(stack, spiral, r_estim):
+    assert model.resistance(spiral, stack) == pytest.approx(r_estim, rel=0.25)
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def test_inductor2_subcircuit(ngspice, stack):
+    spiral = dataclasses.replace(N3, device="inductor2")
+    text = library(stack)
+    assert ".subckt inductor2 LA LB B w=2u s=2.1u d=25.84u nr_r=2 l=0 r=0 " in text
+    assert ".subckt inductor3 LA LC LB B w=2u s=2.1u d=25.84u nr_r=2 l=0 r=0 " in text
+    assert not any(line[0] in "cC" for line in text.splitlines() if line and not line.startswith("*"))
+
+    # LB grounded: Z = Rs + j w L, the whole spiral in series
+    deck = "\n".join(["* inductor2 model", text, ".temp 27",
+                      f"XL1 a 0 0 inductor2 w=8u s=2.5u d=130u nr_r=3 {values(spiral, stack)}",
+                      "i1 0 a dc 0 ac 1", ".control", "ac lin 1 2.44g 2.44g",
+                      "let l = imag(v(a)) / (2 * pi * 2.44e9)", "let r = real(v(a))",
+                      "echo l_spice = $&l", "echo r_spice = $&r", ".endc", ".end"]) + "\n"
+    figures = ngspice(deck, "inductor2")
+    result = model.evaluate(spiral, stack)
+    assert figures["l_spice"] == pytest.approx(result.l_h, rel=1e-4)
+    assert figures["r_spice"] == pytest.approx(result.rs, rel=1e-4)
+
+
+@pytest.mark.parametrize("temp", [27, 125])
+def test_kit_style_line_runs(ngspice, stack, temp):
+    # as the kit's xschem symbol writes it for simulation: the kit's sizes alone give the
+    # kit's own form, an octagon in TopMetal2, which N3 is
+    deck = "\n".join(["* kit-style inductor3 line", library(stack), f".temp {temp}",
+                      "XL1 a c b sub inductor3 w=8u s=2.5u d=130u nr_r=3",
+                      "vc c 0 0", "vsub sub 0 0", "i1 b a dc 0 ac 1",
+                      ".control", "ac lin 1 2.44g 2.44g",
+                      "let l = imag(v(a) - v(b)) / (2 * pi * 2.44e9)", "let r = real(v(a) - v(b))",
+                      "echo l_spice = $&l", "echo r_spice = $&r", ".endc", ".end"]) + "\n"
+    figures = ngspice(deck, f"kit_style{temp}")
+    result = model.evaluate(N3, stack, temp=temp)
+    assert figures["l_spice"] == pytest.approx(result.l_h, rel=1e-4)
+    assert figures["r_spice"] == pytest.approx(result.rs, rel=2e-4)
+
+
+def test_two_geometries_in_one_deck(ngspice, stack):
+    small, large = SIZES["spiral_n2"], SIZES["spiral_n4"]
+    lines = ["* two spirals on one inductor3", library(stack), extracted("cell_n2", small, stack),
+             extracted("cell_n4", large, stack), ".temp 27",
+             "x2 a2 0 b2 0 cell_n2", "i2 b2 a2 dc 0 ac 1",
+             "x4 a4 0 b4 0 cell_n4", "i4 b4 a4 dc 0 ac 1",
+             ".control", "ac lin 1 100meg 100meg",
+             "let l2 = imag(v(a2) - v(b2)) / (2 * pi * 1e8)",
+             "let l4 = imag(v(a4) - v(b4)) / (2 * pi * 1e8)",
+             "echo l_n2 = $&l2", "echo l_n4 = $&l4", ".endc", ".end"]
+    figures = ngspice("\n".join(lines) + "\n", "two")
+    assert figures["l_n2"] == pytest.approx(model.inductance_sheet(small), rel=0.002)
+    assert figures["l_n4"] == pytest.approx(model.inductance_sheet(large), rel=0.002)
+
+
+@pytest.mark.parametrize("name", list(SIZES))
+def test_schematic_is_the_kit_device(name):
+    spiral = SIZES[name]
+    text = schematic(name, spiral)
+    lines = text.splitlines()
+    assert lines[0] == f"* {name}: generated by lcosc.spiral.netlist, do not edit"
+    assert f"inner {spiral.inner_um:g} um" in lines[1]
+    body = [line for line in lines if line and not line.startswith("*")]
+    pins = "LA LC LB B" if spiral.device == "inductor3" else "LA LB B"
+    assert body == [f".subckt {name} {pins}",
+                    f"L1 {pins} {spiral.device} w={spiral.width_um:g}u s={spiral.space_um:g}u "
+                    f"d={spiral.inner_um:g}u nr_r={spiral.turns}",
+                    f".ends {name}"]
+
+
+@pytest.mark.parametrize("name", list(SIZES))
+def test_committed_schematic_is_current(name):
+    committed = (ROOT / "netlist" / f"{name}.spice").read_text()
+    assert committed == schematic(name, SIZES[name])
+
+
+def test_extracted_carries_its_values(stack):
+    text = extracted("spiral_n3", N3, stack)
+    lines = text.splitlines()
+    assert lines[0].startswith("* spiral_n3: extracted view generated by lcosc.spiral.netlist")
+    body = [line for line in lines if line and not line.startswith("*")]
+    assert body[0] == ".subckt spiral_n3 LA LC LB B"
+    assert body[1] == f"XL1 LA LC LB B inductor3 w=8u s=2.5u d=130u nr_r=3 {values(N3, stack)}"
+    assert "l=2.440253e-09 r=4.390922e+00" in body[1]
+    assert body[-1] == ".ends spiral_n3"
+    assert sorted(line.split()[0][0] for line in body[2:-1]) == list("ccccrr")
+    assert not any(line.startswith(".subckt inductor") for line in body)
+
+
+def test_flow_writes_schematics_and_extracted(tmp_path):
+    out, ext = tmp_path / "netlist", tmp_path / "extracted"
+    done = subprocess.run([sys.executable, "flow/netlist.py", "--out", str(out), "--extracted",
+                           str(ext), "spiral_n3", "spiral_two_n3", "hbt_pair_nx4"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    stack = model.read_stack()
+    for name in ("spiral_n3", "spiral_two_n3"):
+        assert (out / f"{name}.spice").read_text() == schematic(name, SIZES[name])
+        assert (ext / f"{name}.spice").read_text() == extracted(name, SIZES[name], stack)
+    assert (out / "hbt_pair_nx4.spice").exists() and not (ext / "hbt_pair_nx4.spice").exists()
+    assert (out / "inductors.spice").read_text() == library(stack)
+
+    done = subprocess.run([sys.executable, "flow/netlist.py", "--out", str(out), "spiral_n9"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and "spiral_n9" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def run_bench(ngspice, stack, text, name="bench"):
+    """The deck as signoff would run it at 27 C, on the extracted netlists."""
+    lines = text.splitlines()
+    cells = [library(stack)] + [extracted(cell, spiral, stack) for cell, spiral in SIZES.items()]
+    return ngspice("\n".join([lines[0], ".temp 27"] + cells + lines[1:]) + "\n", name)
+
+
+def test_committed_library_is_current(stack):
+    assert (ROOT / "netlist" / "inductors.spice").read_text() == library(stack)
+
+
+def test_committed_bench_is_current():
+    assert (ROOT / "benches" / "spirals.sp").read_text() == spirals_deck.deck(SIZES)
+
+
+def test_bench_against_hand(ngspice, stack):
+    figures = run_bench(ngspice, stack, spirals_deck.deck(SIZES))
+    for name in SIZES:
+        assert {f"l_{name}_nh", f"q_{name}", f"srf_{name}_ghz"} <= set(figures)
+
+    # spiral_p3_shield, across LA and LB: L and Rs in series, shunted by the two end
+    # capacitors in series. L 2.6554 nH, Rs 2.638 ohm, C 100.27 / 2 = 50.14 fF.
+    # At 2.44 GHz w2 L C = 0.03129: L / (1 - w2 L C) = 2.741 nH, Q = w L (1 - w2 L C) / Rs = 14.95.
+    # SRF 1 / (2 pi sqrt(2.6554e-9 * 50.14e-15)) = 13.79 GHz.
+    result = model.evaluate(SIZES["spiral_p3_shield"], stack)
+    l_h, rs, c = result.l_h, result.rs, result.cox / 2
+    w = 2 * math.pi * 2.44e9
+    z = 1 / (1 / complex(rs, w * l_h) + 1j * w * c)
+    assert figures["l_spiral_p3_shield_nh"] == pytest.approx(z.imag / w * 1e9, rel=0.002)
+    assert figures["q_spiral_p3_shield"] == pytest.approx(z.imag / z.real, rel=0.002)
+    assert figures["l_spiral_p3_shield_nh"] == pytest.approx(2.741, rel=0.005)
+    assert figures["q_spiral_p3_shield"] == pytest.approx(14.95, rel=0.005)
+    srf = 1 / (2 * math.pi * math.sqrt(l_h * c))
+    assert figures["srf_spiral_p3_shield_ghz"] == pytest.approx(srf / 1e9, rel=0.01)
+    assert figures["srf_spiral_p3_shield_ghz"] == pytest.approx(13.79, rel=0.01)
+
+    # the unshielded spiral_n3: each end as Rp // Cp at the frequency, the two ends in
+    # series across the port, and Im(Z) = 0 found by bisection
+    result = model.evaluate(SIZES["spiral_n3"], stack)
+
+    def reactance(f):
+        ws = 2 * math.pi * f
+        rp, cp = model.shunt(result.cox, result.csub, result.rsub, ws)
+        return (1 / (1 / complex(result.rs, ws * result.l_h) + 1 / (2 * rp) + 1j * ws * cp / 2)).imag
+
+    low, high = 10e9, 300e9
+    assert reactance(low) > 0 > reactance(high)
+    while high - low > 1e6:
+        middle = (low + high) / 2
+        low, high = (middle, high) if reactance(middle) > 0 else (low, middle)
+    assert figures["srf_spiral_n3_ghz"] == pytest.approx(low / 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("sweep, printed", [
+    ((1e9, 13.6e9), set()),                             # ends just below the shielded SRF
+    ((1e9, 14.0e9), {"spiral_p3_shield"}),               # just above it
+    ((14.0e9, 1e12), set(SIZES) - {"spiral_p3_shield"}),  # starts past it
+])
+def test_bench_prints_only_a_resonance_inside_the_sweep(ngspice, stack, sweep, printed):
+    figures = run_bench(ngspice, stack, spirals_deck.deck(SIZES, sweep), f"sweep{sweep[0]:g}")
+    assert {name for name in SIZES if f"srf_{name}_ghz" in figures} == printed
+    assert {f"l_{name}_nh" for name in SIZES} <= set(figures)

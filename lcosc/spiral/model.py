@@ -80,16 +80,24 @@ class Spiral:
     space_um: float
     inner_um: float    # inner diameter, side to side
     scheme:   str      # single (TopMetal2) or parallel (TopMetal2 over TopMetal1)
+    device:   str   = "inductor3"   # inductor3 (centre tap) or inductor2 (two-port)
+    shield:   bool  = False         # patterned Metal1 ground shield
+    shield_pitch_um: float = 4.0    # strip pitch of the shield
+    shield_slot_um:  float = 1.0    # slot between its strips
 
     def __post_init__(self):
         if self.shape not in SHEET:
             raise ModelError(f"shape {self.shape!r} is not square or octagon")
         if self.scheme not in ("single", "parallel"):
             raise ModelError(f"scheme {self.scheme!r} is not single or parallel")
+        if self.device not in ("inductor2", "inductor3"):
+            raise ModelError(f"device {self.device!r} is not inductor2 or inductor3")
         if not isinstance(self.turns, int) or self.turns < 1:
             raise ModelError(f"turns must be a whole number of at least 1, got {self.turns!r}")
         if min(self.width_um, self.space_um, self.inner_um) <= 0:
             raise ModelError("width, space and inner diameter must be positive")
+        if not 0 < self.shield_slot_um < self.shield_pitch_um:
+            raise ModelError("the shield slot must be positive and narrower than its pitch")
 
     @property
     def outer_um(self):
@@ -149,24 +157,62 @@ def resistance(s: Spiral, stack, freq=0.0, temp=TNOM):
 # Capacitance, substrate and Q
 # ----------------------------------------------------------------------------
 
+def trace_area(s: Spiral):
+    """Area of the trace under the centre line, m2."""
+    return s.width_um * s.length_um * 1e-12
+
+
 def oxide_capacitance(s: Spiral, stack):
-    lowest = metals_of(s, stack)[-1]
-    return EPS0 * lowest.er * s.width_um * s.length_um * 1e-12 / lowest.height
+    """Capacitance of the winding to the substrate or the shield.
+
+    The gaps between turns are small against the height over the plane, so the winding
+    is taken as one strip as wide as its turns and gaps, along the mean perimeter, and
+    Sakurai and Tamaru's line over a plane (IEEE Trans. Electron Devices, 1983) gives
+    plate and edge fringe, C = eps P (1.15 W / h + 2.80 (t / h)^0.222). The shield's
+    slotted strips are taken as a solid plane at the top of Metal1. The dielectric is
+    that just under the lowest spiral metal (every oxide from Metal1 to TopMetal2 is 4.1
+    in the kit's ITF)."""
+    metals = metals_of(s, stack)
+    lowest = metals[-1]
+    gap = lowest.height
+    if s.shield:
+        if "Metal1" not in stack:
+            raise ModelError("a shielded spiral needs Metal1 in the stack")
+        shield = stack["Metal1"]
+        # to 1 pm, so that a Metal1 flush with the spiral reads as no gap
+        gap = round(lowest.height - shield.height - shield.thickness, 12)
+        if gap <= 0:
+            raise ModelError(f"Metal1 does not lie under {lowest.name}")
+    thick = metals[0].height + metals[0].thickness - lowest.height
+    band = (s.outer_um - s.inner_um) / 2 * 1e-6
+    perimeter = PERIMETER[s.shape] * s.mean_um * 1e-6
+    return EPS0 * lowest.er * perimeter * (1.15 * band / gap + 2.80 * (thick / gap) ** 0.222)
 
 
 def substrate(s: Spiral):
     """Substrate capacitance and resistance of one end of the pi model."""
-    area = s.width_um * s.length_um * 1e-12
+    area = trace_area(s)
     return area * SUB_C_F_PER_M2 / 2, 2 / (area * SUB_G_S_PER_M2)
+
+
+def shunt(cox, csub, rsub, w):
+    """Shunt branch of one end, Cox in series with Rsub // Csub, as Rp // Cp."""
+    if rsub == 0:
+        return math.inf, cox
+    rp = 1 / (w ** 2 * cox ** 2 * rsub) + rsub * (cox + csub) ** 2 / cox ** 2
+    cp = cox * (1 + w ** 2 * (cox + csub) * csub * rsub ** 2) / (1 + w ** 2 * (cox + csub) ** 2 * rsub ** 2)
+    return rp, cp
 
 
 @dataclass(frozen=True)
 class Result:
     l_h:      float
     rs:       float
-    cox:      float
-    csub:     float
-    rsub:     float
+    cox:      float   # one end of the pi model, half the trace
+    csub:     float   # one end; 0 under a shield
+    rsub:     float   # one end; 0 under a shield, where Cox goes straight to B
+    rp:       float   # one end as Rp // Cp at the frequency
+    cp:       float
     q:        float
     q_metal:  float   # the three factors of the VCO paper's equation (1)
     q_sub:    float
@@ -176,20 +222,20 @@ class Result:
 def evaluate(s: Spiral, stack, freq=2.44e9, temp=TNOM):
     l_h = inductance_sheet(s)
     rs = resistance(s, stack, freq, temp)
-    cox = oxide_capacitance(s, stack)
-    csub, rsub = substrate(s)
+    cox = oxide_capacitance(s, stack) / 2
+    # a shield ties Cox to B with no substrate between; its slots stop eddy currents,
+    # so it leaves L and Rs alone
+    csub, rsub = (0.0, 0.0) if s.shield else substrate(s)
     w = 2 * math.pi * freq
-
-    # shunt branch of one end, Cox in series with Rsub // Csub, as Rp // Cp
-    rp = 1 / (w ** 2 * cox ** 2 * rsub) + rsub * (cox + csub) ** 2 / cox ** 2
-    cp = cox * (1 + w ** 2 * (cox + csub) * csub * rsub ** 2) / (1 + w ** 2 * (cox + csub) ** 2 * rsub ** 2)
+    rp, cp = shunt(cox, csub, rsub, w)
 
     # no interwinding capacitance in this model (Cs = 0)
     cs = 0.0
     q_metal = w * l_h / rs
-    q_sub = rp / (rp + ((w * l_h / rs) ** 2 + 1) * rs)
+    q_sub = 1.0 if math.isinf(rp) else rp / (rp + ((w * l_h / rs) ** 2 + 1) * rs)
     q_self = 1 - rs ** 2 * (cs + cp) / l_h - w ** 2 * l_h * (cs + cp)
-    return Result(l_h, rs, cox, csub, rsub, q_metal * q_sub * q_self, q_metal, q_sub, q_self)
+    return Result(l_h, rs, cox, csub, rsub, rp, cp, q_metal * q_sub * q_self,
+                  q_metal, q_sub, q_self)
 
 
 # ----------------------------------------------------------------------------
@@ -197,7 +243,12 @@ def evaluate(s: Spiral, stack, freq=2.44e9, temp=TNOM):
 # ----------------------------------------------------------------------------
 
 SIZES = {
-    "spiral_n2": Spiral("octagon", 2, 8.0, 2.5, 120.0, "single"),
-    "spiral_n3": Spiral("octagon", 3, 8.0, 2.5, 130.0, "single"),
-    "spiral_n4": Spiral("octagon", 4, 6.0, 2.5, 140.0, "single"),
+    "spiral_n2":        Spiral("octagon", 2, 8.0, 2.5, 120.0, "single"),
+    "spiral_n3":        Spiral("octagon", 3, 8.0, 2.5, 130.0, "single"),
+    "spiral_n4":        Spiral("octagon", 4, 6.0, 2.5, 140.0, "single"),
+    "spiral_p2":        Spiral("octagon", 2, 8.0, 2.5, 120.0, "parallel"),
+    "spiral_p3":        Spiral("octagon", 3, 8.0, 2.5, 140.0, "parallel"),
+    "spiral_p3_shield": Spiral("octagon", 3, 8.0, 2.5, 140.0, "parallel", shield=True),
+    "spiral_sq3":       Spiral("square", 3, 8.0, 2.5, 110.0, "single"),
+    "spiral_two_n3":    Spiral("octagon", 3, 8.0, 2.5, 130.0, "single", device="inductor2"),
 }

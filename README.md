@@ -17,7 +17,20 @@ The following cells are built and signed off in `signoff/primitives.toml`.
 
 The mirror's reference device is diode-connected on IREF, and the output gates sit on GATE, so that an enable switch can be placed between the two.
 The bank unit is on when BIT is high and BITB low. The pull-ups then carry no current.
-The VCO and the guard ring are not built yet, and of the spiral library only the model and a first generator of the single-scheme octagonal inductor3 exist (`klayout -zz -r flow/layout.py -rd cells="spiral_n2 spiral_n3 spiral_n4"`). Each open part is a row of `signoff/pending`.
+
+The following spiral cells are built and signed off in `signoff/spirals.toml`. Each is a symmetric spiral that the kit's LVS deck reads as its inductor3 (ports LA, LC, LB, B) or inductor2 (LA, LB, B), with a p+ ring for B that is opened so that it is no shorted turn.
+
+| Cell | Contents |
+|---|---|
+| spiral_n2, spiral_n3, spiral_n4 | Octagon in TopMetal2, 2, 3 or 4 turns, crossings in TopMetal1 |
+| spiral_p2, spiral_p3 | Octagon, parallel branch: TopMetal1 under TopMetal2 joined by TopVia2 arrays, the shunt broken at each crossing and lead |
+| spiral_p3_shield | spiral_p3 over a patterned Metal1 ground shield tied to B |
+| spiral_sq3 | Square outline, 3 turns, TopMetal2 |
+| spiral_two_n3 | Two-port octagon (inductor2), 3 turns, TopMetal2 |
+
+Each spiral's extracted netlist is written by the project's own closed-form model (`lcosc/spiral`), because Magic cannot extract an inductor. It holds the kit device with the values of its geometry and the capacitance of the winding as plain elements, and `netlist/inductors.spice` holds the one model of inductor3 and inductor2 that every cell uses. The datasheet of the spirals is doc/spirals.rst.
+
+The VCO and the guard ring are not built yet. Each open part is a row of `signoff/pending`.
 
 ## 2 Use
 
@@ -26,11 +39,14 @@ The two commands below do all of the set-up, including the Python environment.
 | Command | What it does |
 |---|---|
 | `make` | Makes the venv, writes every netlist and layout from source into build/, and runs `signoff run signoff/vco.toml` |
-| `make test` | Unit tests, the whole build, `signoff run` on signoff/primitives.toml and signoff/vco.toml, and the list of open items. CI calls it through `.ci/run` |
+| `make test` | Unit tests, the whole build, the geometry check of the spirals, `signoff run` on signoff/primitives.toml, signoff/spirals.toml and signoff/vco.toml, and the list of open items. CI calls it through `.ci/run` |
 
 `make netlist` rewrites the committed schematics in netlist/ after a change of a generator. The sign-off compares them with freshly generated ones.
 `make tiling` runs the tuning cells at the five locked corners and six crossings (signoff/primitives_crossings.toml), writes doc/cell_capacitance.csv and writes the band tiling table doc/band_tiling.rst. It is run outside CI, and a unit test checks that the committed table follows from the committed capacitances.
 `make table2` writes doc/spiral_table2.rst, the spiral model on the geometry of the VCO paper's Table 1 beside the paper's Table 2.
+`make geometry` measures each spiral's GDS (turns, width, space, outer size, shunts, shield pitch and slot along fixed lines) and compares every measure with the generator's parameters within 1 nm. CI runs it.
+`make spiral-datasheet` writes doc/spirals.rst from the last `signoff run signoff/spirals.toml` and keeps that run's values as the datasheet's test case.
+`make benchmark` reports the time of the spiral model over 1000 geometries. On 2026-12-25 on this 8-core machine it gave 3.9 us a geometry for L, Rs, C and Q at 2.44 GHz, and 17.2 us for the extracted netlist text.
 
 ## 3 Tools
 
@@ -66,6 +82,14 @@ The pair is biased with a 2 mA tail, and each mirror with a reference for a 2 mA
 
 The collector current split of the pair is zero at every corner without mismatch. Its spread under mismatch (sigma of 13 % at Nx = 4 and 16 % at Nx = 8, tt) is recorded in a stretch row.
 
+The spiral figures below come from `signoff run signoff/spirals.toml` (2026-12-25), differential across LA and LB at 2.44 GHz. The model's L is the current-sheet value, which runs up to 12 % high on TopMetal2, and its Rs leaves out the vias (doc/spirals.rst, section 3).
+
+| Cell | L at tt | Q at tt | Least Q (125 C) | Self-resonance |
+|---|---|---|---|---|
+| spiral_n3, TopMetal2 | 2.451 nH | 8.06 | 6.45 | 60.7 GHz |
+| spiral_p3, parallel branch | 2.669 nH | 13.38 | 10.78 | 55.3 GHz |
+| spiral_p3_shield, parallel branch and shield | 2.741 nH | 14.95 | 11.72 | 13.8 GHz |
+
 The band tiling of the VCO tank (doc/band_tiling.rst, from `make tiling`) does not close yet with the stated 3 % error band on the tank inductance: the best tank reaches 1.057 band steps against 1.1, and its span ends 3.3 MHz and 6.6 MHz short of the ISM edges. It closes with a 2 % band. doc/band_tiling_attempts.rst records the attempts and the changes not yet tried.
 
 ## 5 Layout of the repository
@@ -80,6 +104,6 @@ The repository is organised as follows.
 | benches/ | ngspice decks run by signoff |
 | signoff/ | Configurations, locked limits and the list of open items |
 | tests/ | pytest, with tests/cases for inputs written here |
-| doc/ | Design review table, band tiling table and its attempts, capacitance table, spiral model against the paper |
+| doc/ | Design review table, band tiling table and its attempts, capacitance table, spiral model against the paper, spiral datasheet |
 
 GDS, waveforms and extraction output stay in build/ and are not committed.
