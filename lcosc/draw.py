@@ -46,25 +46,12 @@ class Canvas:
 
     def cuts(self, spec, x1, y1, x2, y2, size, space, margin, margin_y=None):
         """Fill a rectangle with square cuts, each at least margin inside it."""
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        margin_y = margin if margin_y is None else margin_y
-        placed = 0
-        nx = int((x2 - x1 - 2 * margin + space) // (size + space))
-        ny = int((y2 - y1 - 2 * margin_y + space) // (size + space))
-        if nx < 1 or ny < 1:
+        boxes = cut_array(x1, y1, x2, y2, size, space, margin, margin_y)
+        if not boxes:
             raise RuntimeError(f"no room for a cut of {spec} in ({x1},{y1};{x2},{y2})")
-        span_x = nx * size + (nx - 1) * space
-        span_y = ny * size + (ny - 1) * space
-        x0 = -GRID * ((span_x - x1 - x2) // (2 * GRID))
-        y0 = -GRID * ((span_y - y1 - y2) // (2 * GRID))
-        for i in range(nx):
-            for j in range(ny):
-                x = x0 + i * (size + space)
-                y = y0 + j * (size + space)
-                self.box(spec, x, y, x + size, y + size)
-                placed += 1
-        return placed
+        for box in boxes:
+            self.box(spec, *box)
+        return len(boxes)
 
     def via1(self, x1, y1, x2, y2, margin_y=60):
         """Metal1 and Metal2 over the rectangle, joined by a Via1 array."""
@@ -103,14 +90,38 @@ class Canvas:
         self.cuts(kit.CONT, cx1, cy1, cx2, cy2, kit.CONT_SIZE, kit.CONT_SPACE + 20,
                   kit.CONT_ACTIV_ENC + 10)
 
-    def ptap_ring(self, x1, y1, x2, y2, width):
-        """A closed p+ ring whose outer edge is the rectangle."""
+    def ptap_ring(self, x1, y1, x2, y2, width, opening=0):
+        """A p+ ring whose outer edge is the rectangle, opened mid left where asked."""
         # side contacts kept clear of the corner contacts
         inner1, inner2 = y1 + width + 200, y2 - width - 200
         self.ptap_strip(x1, y1, x2, y1 + width)
         self.ptap_strip(x1, y2 - width, x2, y2)
-        self.ptap_strip(x1, y1 + width, x1 + width, y2 - width, (x1, inner1, x1 + width, inner2))
         self.ptap_strip(x2 - width, y1 + width, x2, y2 - width, (x2 - width, inner1, x2, inner2))
+        if not opening:
+            self.ptap_strip(x1, y1 + width, x1 + width, y2 - width, (x1, inner1, x1 + width, inner2))
+            return
+        middle = (y1 + y2) // 2
+        low, high = middle - opening // 2, middle + opening // 2
+        self.ptap_strip(x1, y1 + width, x1 + width, low, (x1, inner1, x1 + width, low))
+        self.ptap_strip(x1, high, x1 + width, y2 - width, (x1, high, x1 + width, inner2))
+
+
+def cut_array(x1, y1, x2, y2, size, space, margin, margin_y=None):
+    """Square cuts centred in a rectangle, each at least margin inside it; none if none fits."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    margin_y = margin if margin_y is None else margin_y
+    nx = int((x2 - x1 - 2 * margin + space) // (size + space))
+    ny = int((y2 - y1 - 2 * margin_y + space) // (size + space))
+    if nx < 1 or ny < 1:
+        return []
+    span_x = nx * size + (nx - 1) * space
+    span_y = ny * size + (ny - 1) * space
+    x0 = -GRID * ((span_x - x1 - x2) // (2 * GRID))
+    y0 = -GRID * ((span_y - y1 - y2) // (2 * GRID))
+    return [(x0 + i * (size + space), y0 + j * (size + space),
+             x0 + i * (size + space) + size, y0 + j * (size + space) + size)
+            for i in range(nx) for j in range(ny)]
 
 
 def shapes_of(layout, cell, spec):

@@ -21,18 +21,22 @@ def klayout(*args):
                           capture_output=True, text=True, timeout=300)
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    done = klayout("flow/layout.py", "-rd", f"out={out}")
+def build_and_summarise(out, names):
+    """Cells drawn by flow/layout.py into out, and each one's GDS summary."""
+    done = klayout("flow/layout.py", "-rd", f"out={out}", "-rd", f"cells={' '.join(names)}")
     assert done.returncode == 0, done.stdout + done.stderr
     summaries = {}
-    for name in SIZES:
-        json_path = out / f"{name}.json"
-        done = klayout("tests/gds_summary.py", "-rd", f"gds={out / name}.gds", "-rd", f"out={json_path}")
+    for name in names:
+        path = out / f"{name}.summary.json"
+        done = klayout("tests/gds_summary.py", "-rd", f"gds={out / name}.gds", "-rd", f"out={path}")
         assert done.returncode == 0, done.stdout + done.stderr
-        summaries[name] = json.loads(json_path.read_text())
+        summaries[name] = json.loads(path.read_text())
     return summaries
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return build_and_summarise(tmp_path_factory.mktemp("gds"), list(SIZES))
 
 
 def label_names(summary):

@@ -7,7 +7,7 @@ import json
 import pytest
 
 from lcosc.spiral.model import SIZES
-from test_layout import klayout
+from test_layout import build_and_summarise, klayout
 
 TAPPED = [name for name, spiral in SIZES.items() if spiral.device == "inductor3"]
 TWO_PORT = [name for name, spiral in SIZES.items() if spiral.device == "inductor2"]
@@ -16,14 +16,8 @@ TWO_PORT = [name for name, spiral in SIZES.items() if spiral.device == "inductor
 @pytest.fixture(scope="module")
 def spirals(tmp_path_factory):
     out = tmp_path_factory.mktemp("spirals")
-    done = klayout("flow/layout.py", "-rd", f"out={out}", "-rd", f"cells={' '.join(SIZES)}")
-    assert done.returncode == 0, done.stdout + done.stderr
-    summaries = {}
+    summaries = build_and_summarise(out, list(SIZES))
     for name in SIZES:
-        path = out / f"{name}.summary.json"
-        done = klayout("tests/gds_summary.py", "-rd", f"gds={out / name}.gds", "-rd", f"out={path}")
-        assert done.returncode == 0, done.stdout + done.stderr
-        summaries[name] = json.loads(path.read_text())
         summaries[name]["params"] = json.loads((out / f"{name}.json").read_text())
     summaries["_dir"] = out
     return summaries

@@ -7,7 +7,7 @@ import math
 import klayout.db as db
 
 from .. import kit
-from ..draw import GRID, Canvas
+from ..draw import GRID, Canvas, cut_array
 from .model import Spiral
 
 # ----------------------------------------------------------------------------
@@ -175,21 +175,11 @@ class Plan:
 def via_fill(region):
     """TopVia2 cuts centred in each box of the region, where one fits."""
     cuts = []
-    pitch = TOPVIA2_SIZE + TOPVIA2_SPACE
     for polygon in region.merged().each():
-        if not polygon.is_box():
-            continue
-        b = polygon.bbox()
-        nx = (b.width() - 2 * TOPVIA2_ENC + TOPVIA2_SPACE) // pitch
-        ny = (b.height() - 2 * TOPVIA2_ENC + TOPVIA2_SPACE) // pitch
-        if nx < 1 or ny < 1:
-            continue
-        x0 = b.left + GRID * ((b.width() - (nx * pitch - TOPVIA2_SPACE)) // (2 * GRID))
-        y0 = b.bottom + GRID * ((b.height() - (ny * pitch - TOPVIA2_SPACE)) // (2 * GRID))
-        for i in range(nx):
-            for j in range(ny):
-                x, y = x0 + i * pitch, y0 + j * pitch
-                cuts.append(db.Box(x, y, x + TOPVIA2_SIZE, y + TOPVIA2_SIZE))
+        if polygon.is_box():
+            b = polygon.bbox()
+            cuts += [db.Box(*cut) for cut in cut_array(b.left, b.bottom, b.right, b.top, TOPVIA2_SIZE,
+                                                       TOPVIA2_SPACE, TOPVIA2_ENC)]
     return cuts
 
 
@@ -243,18 +233,6 @@ def shield(plan, pitch, slot):
     # the frame opens in the slot right of the bottom middle strip
     metal -= box_region(pitch // 2 - slot // 2, -half, pitch // 2 + slot // 2, -inner)
     return metal.merged(), half
-
-
-def substrate_ring(canvas, x1, y1, x2, y2):
-    """p+ ring for B, opened on the left side so it is no shorted turn."""
-    w = RING_WIDTH
-    middle = (y1 + y2) // 2
-    cut_low, cut_high = middle - RING_CUT // 2, middle + RING_CUT // 2
-    canvas.ptap_strip(x1, y1, x2, y1 + w)
-    canvas.ptap_strip(x1, y2 - w, x2, y2)
-    canvas.ptap_strip(x2 - w, y1 + w, x2, y2 - w, (x2 - w, y1 + w + 200, x2, y2 - w - 200))
-    canvas.ptap_strip(x1, y1 + w, x1 + w, cut_low, (x1, y1 + w + 200, x1 + w, cut_low))
-    canvas.ptap_strip(x1, cut_high, x1 + w, y2 - w, (x1, cut_high, x1 + w, y2 - w - 200))
 
 
 # ----------------------------------------------------------------------------
@@ -340,7 +318,8 @@ def draw(layout, spiral: Spiral, name):
     # substrate ring for B
     edge = span + RING_GAP + RING_WIDTH
     ring_bottom = floor - RING_GAP - RING_WIDTH
-    substrate_ring(canvas, -edge, ring_bottom, edge, edge)
+    # opened so that it is no shorted turn
+    canvas.ptap_ring(-edge, ring_bottom, edge, edge, RING_WIDTH, RING_CUT)
     canvas.text(kit.METAL1_TXT, "B", -edge + RING_WIDTH // 2, edge - RING_WIDTH // 2)
 
     # shield tied to the ring by one strap at the top

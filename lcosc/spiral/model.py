@@ -140,15 +140,20 @@ def metals_of(s: Spiral, stack):
     return [stack["TopMetal2"]] + ([stack["TopMetal1"]] if s.scheme == "parallel" else [])
 
 
+def skin(metal: Metal, freq=0.0, temp=TNOM):
+    """Resistivity, skin depth and the thickness that carries the current."""
+    rho = metal.rsh * metal.thickness * (1 + TCR_AL * (temp - TNOM))
+    if freq <= 0:
+        return rho, math.inf, metal.thickness
+    delta = math.sqrt(rho / (math.pi * freq * MU0))
+    return rho, delta, delta * (1 - math.exp(-metal.thickness / delta))
+
+
 def resistance(s: Spiral, stack, freq=0.0, temp=TNOM):
     """Series resistance of the trace, the branches of a parallel scheme in parallel."""
     conductance = 0.0
     for metal in metals_of(s, stack):
-        rho = metal.rsh * metal.thickness * (1 + TCR_AL * (temp - TNOM))
-        thick = metal.thickness
-        if freq > 0:
-            delta = math.sqrt(rho / (math.pi * freq * MU0))
-            thick = delta * (1 - math.exp(-metal.thickness / delta))
+        rho, _, thick = skin(metal, freq, temp)
         conductance += (s.width_um * 1e-6) * thick / (rho * s.length_um * 1e-6)
     return 1 / conductance
 

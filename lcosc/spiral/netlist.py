@@ -2,9 +2,7 @@
 # netlist.py                  SPICE netlists of the spiral model
 # ============================================================================
 
-import math
-
-from .model import MU0, PERIMETER, SHEET, Spiral, TNOM, evaluate, resistance
+from .model import MU0, PERIMETER, SHEET, Spiral, TNOM, evaluate, resistance, skin
 
 FIT_TEMPS = (-40.0, 125.0)
 PINS      = {"inductor3": ("LA", "LC", "LB", "B"), "inductor2": ("LA", "LB", "B")}
@@ -67,9 +65,7 @@ def library(stack, freq=2.44e9):
     with the kit's sizes alone gets the kit's own form, an octagon in TopMetal2,
     from the same current-sheet L and skin-depth Rs as the model."""
     metal = stack["TopMetal2"]
-    rho = metal.rsh * metal.thickness
-    delta = math.sqrt(rho / (math.pi * freq * MU0))
-    thick = delta * (1 - math.exp(-metal.thickness / delta))
+    rho, delta, thick = skin(metal, freq)
     tc1, tc2 = temperature_fit(KIT_FORM, stack, freq)
     c1, c2, c3, c4 = SHEET["octagon"]
     lines = [
