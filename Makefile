@@ -21,13 +21,14 @@ CELLS  := hbt_pair_nx4 hbt_pair_nx8 tail_mirror_1x8 tail_mirror_1x40 \
           varactor_array_vb_n8 varactor_array_vb_n16 varactor_bias_r1k5 varactor_bias_r3k \
           guard_ring_w05 guard_ring_w10
 SPIRALS := spiral_n2 spiral_n3 spiral_n4 spiral_p2 spiral_p3 spiral_p3_shield \
-           spiral_sq3 spiral_two_n3
+           spiral_sq3 spiral_two_n3 spiral_vco
 # the fixed sizes of lcosc/primitives/sizes.py, signed off by signoff/sizes.toml
 SZ_CELLS = $(shell python3 -c "import sys; sys.path.insert(0, '.'); from lcosc.primitives.sizes import CASES; print(*CASES)")
 
 .PHONY: all venv netlist layout layout-primitives build sizes sizes-rules geometry rules signoff-vco \
         signoff-primitives signoff-sizes \
-        signoff-primitives_crossings signoff-spirals spiral-datasheet spiral-inductance spiral-resistance large-signal tiling table2 benchmark test unit \
+        signoff-primitives_crossings signoff-spirals spiral-datasheet spiral-inductance spiral-resistance spiral-check \
+        spiral-check-solve large-signal tiling table2 benchmark test unit \
         pending clean
 
 # ----------------------------------------------------------------------------
@@ -132,6 +133,15 @@ spiral-inductance: venv
 spiral-resistance: venv
 	$(PY) flow/spiral_solve.py --sweep --paper --rst doc/spiral_resistance.rst --csv doc/spiral_solve.csv
 
+# spiral L by the model against the filament solve, the cells and a grid over the
+# sizing code's search; the solve itself takes about 10 minutes on 7 cores, outside CI
+spiral-check-solve: venv
+	$(PY) flow/spiral_check.py --solve --jobs $(JOBS) --rst doc/spiral_inductance_check.rst
+
+# the same check on the committed solve, every miss listed in signoff/pending; CI runs it
+spiral-check: venv
+	$(PY) flow/spiral_check.py --pending signoff/pending
+
 # time of the spiral model over 1000 geometries, a report
 benchmark: venv
 	$(PY) flow/spiral_benchmark.py
@@ -142,7 +152,7 @@ benchmark: venv
 
 test: venv
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory unit build geometry rules signoff-primitives signoff-spirals sizes-rules signoff-sizes \
+	$(MAKE) --no-print-directory unit build geometry rules spiral-check signoff-primitives signoff-spirals sizes-rules signoff-sizes \
 	    signoff-vco pending; \
 	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"
 

@@ -393,3 +393,45 @@ the large-signal runs of flow/large_signal.py (doc/varactor_large_signal.csv).
        through its log: a sigma of 1.06 mV (r1k5) and 1.27 mV (r3k) over 30 samples at tt.
      - The rows bias_vb_r1k5_sigma and bias_vb_r3k_sigma (at most 3 mV). The VCO's mc bench is an
        open item (vco:spec:span_low_mc).
+
+7 The oscillator against the tiling, and the spiral's shunt
+===========================================================
+
+The VCO's schematic was run at the five corners outside the project, and its spiral was solved a
+second time with both metals. Of the findings of that review, the one on the spiral's inductance
+is covered now and is listed in the following table. Figures are from the project's filament solve
+(``make spiral-check-solve``, doc/spiral_inductance_solve.csv) and from the model as it now is
+(doc/spiral_inductance_check.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F4 Parallel-branch L without the shunt
+     - The VCO's first spiral (2 turns, 7 um, inner 210.89 um) gives 1.780 nH at 2.44 GHz by the
+       project's filament solve with both metals, where the model gave 2.006 nH (12 % high, about
+       6 % in frequency). spiral_p2 and spiral_p3 were 13 % and 14 % high. The TopMetal1 shunt
+       carries about 38 % of the current at DC and lowers L by about 7 %, which a partial sum over
+       the TopMetal2 path cannot see; the rest was the current sheet's own bias and the crowding of
+       the current at 2.44 GHz.
+     - Serious
+     - The model takes the shunt's share of the current: the composite section of the two metals
+       as two coupled branches tied at the drawn via joins (the ladder of the Rs), and the lower
+       mutual inductance between shunted turns. It also takes the current sheet's bias against a
+       sum over closed concentric turns and the fall of L with crowding at 2.44 GHz. It is checked
+       against the filament solve at 2.44 GHz on every cell and over a grid that spans the sizing
+       code's search, and the sizing code refuses a spiral outside that grid and leaves out
+       3 turns. The VCO's spiral was chosen again on the corrected model (2 turns, 10 um, inner
+       237.55 um) and is a cell of signoff/spirals.toml with L, Q and self-resonance rows from the
+       tank's needs.
+     - tests/test_spiral_check.py (the check just inside and past 3 %, worst first in both orders,
+       garbled and missing tables, the shunt term against a hand sum of the composite section's
+       partial self inductance and against the solve at DC, two points of the table solved again,
+       the sizing code's refusals), ``flow/spiral_check.py --pending signoff/pending`` in CI, and
+       the rows l_vco, q_vco and srf_vco in ``signoff run signoff/spirals.toml``. The 3-turn points
+       that miss stand in signoff/pending.

@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from lcosc.spiral.check import read_table as read_check_table
 from lcosc.spiral.model import (SIZES, evaluate, inductance, inductance_sheet, read_stack,
                                 resistance_terms)
 from lcosc.spiral.partial import path_of
@@ -18,6 +19,7 @@ from lcosc.spiral.solve import SolveError, read_solve
 RUN     = Path("build/signoff/spirals")
 OUT     = Path("doc/spirals.rst")
 SOLVE   = Path(__file__).resolve().parent.parent / "doc" / "spiral_solve.csv"
+CHECK   = Path(__file__).resolve().parent.parent / "doc" / "spiral_inductance_solve.csv"
 FREQ    = 2.44e9
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 KINDS   = ("l", "q", "r", "srf")
@@ -156,14 +158,17 @@ def datasheet(values, areas):
         "3 Inductance against a second calculation",
         "=========================================",
         "",
-        "The model's L is the current-sheet expression of Mohan and others (IEEE JSSC, 1999) with a",
-        "thickness term: each side's change from a thin strip to a bar of 3 um, from Grover's bar",
-        "formula. The table below sets it beside the project's partial-inductance sum over the bars",
-        "of the drawn path (lcosc/spiral/partial.py: Grover's and Greenhouse's partial self and",
-        "mutual inductances, a Neumann integral for oblique bars), LA to LB, DC, uniform current.",
-        "A parallel spiral is taken as its TopMetal2 path. doc/spiral_inductance.rst gives the",
-        "split of the sum, thinner metal and the leads, and doc/spiral_inductance_grid.rst the",
-        "same comparison over a grid of turns, widths and diameters.",
+        "The model's L is the current-sheet expression of Mohan and others (IEEE JSSC, 1999) less",
+        "its bias against a sum over closed concentric turns (1.4 % on the octagon, 0.5 % on the",
+        "square), with a thickness term (each side's change from a thin strip to a bar of 3 um, from",
+        "Grover's bar formula), in a parallel spiral the TopMetal1 shunt's share of the current, and",
+        "the fall of L as the current crowds at 2.44 GHz. The shunt term takes the composite section",
+        "of the two metals as two coupled branches tied at the drawn via joins, as the Rs does, and",
+        "the lower mutual inductance between two shunted turns. The table below sets the model",
+        "beside the project's filament solve at 2.44 GHz (both metals coupled in a parallel",
+        "spiral, doc/spiral_inductance_check.rst, which also covers a grid over the sizing code's",
+        "search) and beside the partial-inductance sum over the TopMetal2 path of the drawn bars",
+        "(lcosc/spiral/partial.py, DC, uniform current, doc/spiral_inductance.rst).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -171,22 +176,27 @@ def datasheet(values, areas):
         "   * - Cell",
         "     - Current sheet (nH)",
         "     - Model (nH)",
-        "     - Partial sum (nH)",
-        "     - Model over sum",
+        "     - Solve 2.44 GHz (nH)",
+        "     - Model over solve",
+        "     - Partial sum, TopMetal2 (nH)",
     ]
+    solved = {point.name: point for point in read_check_table(CHECK)}
     for cell, spiral in SIZES.items():
+        if cell not in solved:
+            raise DatasheetError(f"no solve of {cell} in {CHECK}")
         total = path_of(spiral, stack=stack).inductance().total
         model_l = inductance(spiral, stack)
+        solve_nh = solved[cell].l_ac_nh
         lines += [f"   * - {cell}", f"     - {inductance_sheet(spiral) * 1e9:.3f}",
-                  f"     - {model_l * 1e9:.3f}", f"     - {total * 1e9:.3f}",
-                  f"     - {100 * (model_l / total - 1):+.1f} %"]
+                  f"     - {model_l * 1e9:.3f}", f"     - {solve_nh:.3f}",
+                  f"     - {100 * (model_l * 1e9 / solve_nh - 1):+.1f} %", f"     - {total * 1e9:.3f}"]
     lines += [
         "",
-        "The two agree within 3 % on the 2- and 4-turn cells. The 3-turn cells stand 4 % to 7 %",
-        "high. Their leads LA and LB leave the inner turn at the top and cross the hole to the pins,",
-        "and over the grid the odd-turn spirals of small holes and wide traces lie furthest from the",
-        "sum, so the remaining gap is most likely the drawn path's, which the current sheet does not",
-        "hold. It is an open item in signoff/pending.",
+        "The model meets the solve within 3 % on the 2- and 4-turn cells and the VCO's spiral. The",
+        "3-turn cells stand 3.9 % to 5.3 % high. Their leads LA and LB leave the inner turn at the",
+        "top and cross the hole to the pins, and over the grid the odd-turn spirals of small holes",
+        "and wide traces lie furthest from the solve, so the remaining gap is most likely the drawn",
+        "path's, which the current sheet does not hold. It is an open item in signoff/pending.",
     ]
     lines += resistance_section(stack)
     lines += [
@@ -268,12 +278,15 @@ def resistance_section(stack, source=SOLVE):
                   f"     - {model.q:.2f}", f"     - {second.q:.2f}"]
     lines += [
         "",
-        "The model meets the solve within 3 % at DC and 10 % at 2.44 GHz on every cell, as",
-        "tests/test_spiral_model.py requires. The single cells lie within 1 % at 2.44 GHz; the",
-        "parallel cells lie about 7 % over the solve there, where the crowding of the stacked",
-        "pair is taken from the two metals' sheet resistance in parallel. Q by the solve lies",
-        "under the model's also where Rs agrees, because the drawn path's L lies under the",
-        "model's (section 3).",
+        "The model meets the solve within 3 % at DC on every cell and within 10 % at 2.44 GHz on",
+        "every cell but spiral_vco, as tests/test_spiral_model.py requires. The single cells lie",
+        "within 1 % at 2.44 GHz; spiral_p2 and spiral_p3 lie about 7 % over the solve there, where",
+        "the crowding of the stacked pair is taken from the two metals' sheet resistance in",
+        "parallel. spiral_vco, whose 10 um parallel winding stands at 7.6 times Kuhn and Ibrahim's",
+        "critical frequency, far past the range of their quadratic, lies 19 % over it: a listed",
+        "miss (lcosc:model:spiral_resistance_crowding in signoff/pending), on the safe side for the",
+        "tank's Rp, which was sized on the model's Q. Q by the solve takes the solve's own L, which",
+        "lies 1 % to 5 % under the model's (section 3).",
     ]
     return lines
 

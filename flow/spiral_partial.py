@@ -81,10 +81,12 @@ def grid(stack, split):
         "Spiral inductance over a small grid",
         "=====================================",
         "",
-        "The model's L (current sheet with the thickness term) over the partial-inductance sum",
-        "of the drawn path at the kit's TopMetal2 thickness, LA to LB, DC, for symmetric spirals",
-        f"of {GRID_SPACE:g} um space. Each cell is model/sum - 1 in %; the current sheet alone is",
-        "in parentheses. A geometry that the generator refuses is marked '-'.",
+        "The model's L at 2.44 GHz (the current sheet less its bias, the thickness term and the",
+        "fall with crowding) over the partial-inductance sum of the drawn path at the kit's",
+        f"TopMetal2 thickness, LA to LB, DC and uniform current, for symmetric spirals of {GRID_SPACE:g} um",
+        "space. Each cell is model/sum - 1 in %; the current sheet alone is in parentheses. A",
+        "geometry that the generator refuses is marked '-'. The check of record is against the",
+        "filament solve at 2.44 GHz (doc/spiral_inductance_check.rst).",
         "",
     ]
     for shape in ("octagon", "square"):
@@ -122,7 +124,10 @@ def rst(rows, stack, split):
         "the partial self inductances and the mutual terms. DC, uniform current, each bar "
         f"{split[0]} x {split[1]} filaments. The",
         "path runs from the LA pin through the TopMetal1 lead, the turns and crossings, to the",
-        "LB pin. A parallel spiral is taken as its TopMetal2 path; the shield is left out.",
+        "LB pin. A parallel spiral is taken as its TopMetal2 path; the shield is left out. The",
+        "model's L is that at 2.44 GHz, and for a parallel spiral it holds the TopMetal1 shunt, so",
+        "it lies below this sum there; doc/spiral_inductance_check.rst compares it with the",
+        "filament solve with both metals.",
         f"'With leads' adds two straight TopMetal2 leads of {LEAD_LENGTH_UM:g} um at a "
         f"{LEAD_PITCH_UM:g} um pitch below the pins,",
         "as wide as the trace, jogged from the pins where their pitch differs.",

@@ -21,7 +21,7 @@ from lcosc.vco import design, sizing  # noqa: E402
 CAPS       = "doc/cell_capacitance.csv"
 LOSS       = "doc/cell_loss.csv"
 LARGE      = "doc/varactor_large_signal.csv"
-BUDGET_UM2 = 60000.0    # spiral outline, of the core's 0.3 mm2
+BUDGET_UM2 = 80000.0    # spiral outline, of the core's 0.3 mm2
 MIRRORS    = ("tail_mirror_1x8", "tail_mirror_1x40")
 BIAS       = "varactor_bias_r1k5"
 PAIR_NX    = 8          # the tiling's pair
@@ -148,10 +148,14 @@ def write_rst(path, tank, spiral_nh, choices, best, rp, rp_least, rp_most, low, 
         "2 Spiral",
         "========",
         "",
-        "The spiral is a parallel-branch octagon from the corrected model (doc/spirals.rst), with "
-        "the inner diameter solved for the inductance, drawn by the generator and inside an outline "
-        f"of {BUDGET_UM2:.0f} um2. The following table lists every such spiral of the grid (2 to 4 "
-        "turns, widths of 6 um to 12 um, spaces of 2 um to 3 um) by its Q at 2.44 GHz and 125 C.",
+        "The spiral is a parallel-branch octagon from the model with the TopMetal1 shunt's share of "
+        "the current (doc/spiral_inductance_check.rst), with the inner diameter solved for the "
+        "inductance at 2.44 GHz, drawn by the generator and inside an outline "
+        f"of {BUDGET_UM2:.0f} um2. The search runs over 2 and 4 turns, widths of 6 um to 12 um and "
+        "spaces of 2 um to 3 um, inside the grid on which the model's L was checked against the "
+        "filament solve. Spirals of 3 turns are left out, because there the model lies up to 5.6 % "
+        "over the solve. The following table lists every spiral of the search by its Q at 2.44 GHz "
+        "and 125 C.",
         "",
     ]
     rows = [(c.spiral.turns, f"{c.spiral.width_um:g}", f"{c.spiral.space_um:g}", f"{c.spiral.inner_um:.2f}",
@@ -163,8 +167,10 @@ def write_rst(path, tank, spiral_nh, choices, best, rp, rp_least, rp_most, low, 
         f"The chosen spiral has {s.turns} turns of {s.width_um:g} um at {s.space_um:g} um, an inner "
         f"diameter of {s.inner_um:.2f} um and an outer one of {s.outer_um:.1f} um. Its Q is "
         f"{best.q_tt:.2f} at 27 C and {best.q_hot:.2f} at 125 C, where Rs is {best.rs_hot:.3f} ohm. "
-        "Spirals of 3 and 4 turns that reach the inductance with wider traces have holes too small "
-        "for the generator's crossings and leads, and wider 2-turn spirals leave the outline.",
+        "Spirals of 4 turns that reach the inductance have holes too small for the generator's "
+        "crossings and leads, and wider 2-turn spirals leave the outline. The outline of "
+        f"{BUDGET_UM2:.0f} um2 leaves room for the rest of the core inside the 300000 um2 of the "
+        "area row; with the shunt in the model, no 2-turn spiral of 60000 um2 reaches the inductance.",
         "",
         "3 Tank loss and tail current",
         "============================",

@@ -365,13 +365,15 @@ def test_flow_table(tmp_path):
 # The model against the sum, and the generated tables
 # ----------------------------------------------------------------------------
 
-ODD_TURNS = {"spiral_n3", "spiral_p3", "spiral_p3_shield", "spiral_sq3", "spiral_two_n3"}
+ODD_TURNS = {"spiral_n3", "spiral_two_n3"}
 
 
+# the parallel cells' L is checked against the filament solve with both metals
+# (tests/test_spiral_check.py), since this sum follows the TopMetal2 path alone
 @pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
-    strict=True, reason="3-turn cell: the model stands 4 % to 7 % above the sum, an open item "
+    strict=True, reason="3-turn cell: the model stands 3.8 % above the sum, an open item "
                         "(lcosc:model:spiral_inductance_odd_turns)")) if name in ODD_TURNS else name
-    for name in model.SIZES])
+    for name, spiral in model.SIZES.items() if spiral.scheme == "single"])
 def test_model_within_three_percent_of_the_sum(name):
     stack = model.read_stack()
     spiral = model.SIZES[name]

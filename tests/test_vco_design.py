@@ -112,7 +112,7 @@ def test_chosen_spiral_is_the_best_of_its_grid(stack):
     choices = design.spiral_choices(target, stack, vco_sizing.BUDGET_UM2)
     best = design.best_spiral(choices)
     assert best.spiral == CHOSEN.spiral
-    assert all(c.spiral.outer_um ** 2 <= 60000.0 for c in choices)
+    assert all(c.spiral.outer_um ** 2 <= vco_sizing.BUDGET_UM2 for c in choices)
     assert all(model.joints_of(c.spiral) is not None for c in choices)
 
 

@@ -24,7 +24,16 @@ SHEET   = {"square": (1.27, 2.07, 0.18, 0.13), "octagon": (1.07, 2.29, 0.00, 0.1
 WHEELER = {"square": (2.34, 2.75), "octagon": (2.25, 3.55)}
 PERIMETER = {"square": 4.0, "octagon": 8 * math.tan(math.pi / 8)}
 SIDES     = {"square": 4, "octagon": 8}
+FREQ      = 2.44e9
 GMD_BAR   = 0.2235   # geometric mean distance of a rectangle over its width plus thickness (Grover)
+
+# The current sheet lies above Greenhouse's sum over closed concentric turns of thin metal
+# by 1.1 % to 1.6 % (octagon) and 0.2 % to 1.0 % (square) on the model's check grid;
+# the model takes it off.
+SHEET_BIAS = {"square": 0.005, "octagon": 0.014}
+# share of L that crowding takes, A u / (B + u), u = (f / f_crit)^2
+ROLLOFF_GAIN = 0.0315
+ROLLOFF_KNEE = 25.0
 
 
 class ModelError(ValueError):
@@ -145,9 +154,94 @@ def thickness_term(s: Spiral, thickness_um):
     return MU0 / (2 * math.pi) * 1e-6 * (s.length_um * math.log(w / (w + t)) + sides * GMD_BAR * t)
 
 
-def inductance(s: Spiral, stack):
-    """The model's L: the current-sheet expression with the thickness of TopMetal2."""
-    return inductance_sheet(s) + thickness_term(s, stack["TopMetal2"].thickness * 1e6)
+def shunt_inductance(s: Spiral, stack, freq=FREQ):
+    """Change of L from the TopMetal1 shunt of a parallel spiral, H, as (own, mutual).
+
+    own: along each shunt stretch the two metals carry the current as two coupled
+    branches tied at the drawn via joins (ladder() of the Rs), and the imaginary part of
+    the stretch's drop, less that of TopMetal2 alone, is the change of the partial self
+    inductance of the composite section. At DC the split follows the sheet resistances,
+    and at the frequency the branches' reactances as well. mutual: where two turns both
+    carry the shunt, each metal of one turn sees the other metal of the next at
+    sqrt(d^2 + dz^2) instead of d, so the pair's mutual per unit length falls by
+    mu0 / (2 pi) Re(c1 conj c2) ln(1 + dz^2 / d^2), with c1 and c2 the two metals' shares
+    of the current and d the turns' distance across; the shunted length of the inner turn
+    of the pair is the overlap. 0 Hz is taken at 1 kHz, where the split is the DC one."""
+    if s.scheme != "parallel":
+        return 0.0, 0.0
+    if freq < 0:
+        raise ModelError(f"frequency {freq} Hz is negative")
+    freq = max(freq, 1e3)
+    omega = 2 * math.pi * freq
+    top2, top1 = stack["TopMetal2"], stack["TopMetal1"]
+    r2 = sheet(top2, freq) / s.width_um
+    r1 = sheet(top1, freq) / s.width_um
+    x1, x2 = stacked_reactance(s, stack, freq)
+    a1, a2 = complex(r1, x1), complex(r2, x2)
+
+    # own: the stretches as drawn, or TopMetal1 under the whole winding
+    joints = joints_of(s)
+    if joints:
+        stretches = shunt_stretches(s)
+        shunted = sum(stretch.positions[-1] for stretch in stretches)
+        drop = sum(ladder(a1, a2, stretch.positions, [TOPVIA2_OHM / c for c in stretch.cuts],
+                          stretch.lead_at) for stretch in stretches)
+        own = (drop.imag - x2 * shunted) / omega
+        winding = s.length_um - joints.replaced
+    else:
+        shunted = winding = s.length_um
+        own = shunted * ((a1 * a2 / (a1 + a2)).imag - x2) / omega
+
+    # mutual: each pair of turns over the inner turn's shunted length
+    c1, c2 = a2 / (a1 + a2), a1 / (a1 + a2)
+    dz = (top2.height + top2.thickness / 2 - top1.height - top1.thickness / 2) * 1e6
+    pitch = s.width_um + s.space_um
+    share = shunted / winding
+    total = 0.0
+    for outer in range(s.turns):
+        for inner in range(outer + 1, s.turns):
+            perimeter = PERIMETER[s.shape] * (s.outer_um - 2 * inner * pitch - s.width_um)
+            distance = (inner - outer) * pitch
+            total += share * perimeter * math.log1p((dz / distance) ** 2)
+    mutual = -2 * MU0 / (2 * math.pi) * 1e-6 * (c1 * c2.conjugate()).real * total
+    return own, mutual
+
+
+def crowding_fcrit(s: Spiral, rsh):
+    """Kuhn and Ibrahim's critical frequency of the winding, rsh its sheet resistance."""
+    if rsh <= 0:
+        raise ModelError(f"sheet resistance {rsh} is not positive")
+    w, pitch = s.width_um * 1e-6, (s.width_um + s.space_um) * 1e-6
+    return CROWDING_FCRIT / (2 * math.pi * MU0) * pitch * rsh / w ** 2
+
+
+def winding_sheet(s: Spiral, stack, temp=TNOM):
+    """DC sheet resistance of the winding: TopMetal2, or both metals side by side."""
+    top2 = sheet(stack["TopMetal2"], 0.0, temp)
+    if s.scheme != "parallel":
+        return top2
+    return 1 / (1 / top2 + 1 / sheet(stack["TopMetal1"], 0.0, temp))
+
+
+def crowding_drop(s: Spiral, stack, freq=FREQ):
+    """Share of L that current crowding takes at the frequency, A u / (B + u) with
+    u = (f / f_crit)^2. The crowded current moves toward the trace edges, which lowers each
+    trace's own inductance toward a limit; A and B are set from the project's filament
+    solve of the 2- and 4-turn points of the check grid (u from 5 to 88), single and parallel."""
+    if freq <= 0:
+        return 0.0
+    u = (freq / crowding_fcrit(s, winding_sheet(s, stack))) ** 2
+    return ROLLOFF_GAIN * u / (ROLLOFF_KNEE + u)
+
+
+def inductance(s: Spiral, stack, freq=FREQ):
+    """The model's L at the frequency: the current-sheet expression less its bias, the
+    thickness of TopMetal2 and, in a parallel spiral, the TopMetal1 shunt's share of the
+    current, all lowered by the crowding of the current at the frequency."""
+    own, mutual = shunt_inductance(s, stack, freq)
+    low = (inductance_sheet(s) * (1 - SHEET_BIAS[s.shape])
+           + thickness_term(s, stack["TopMetal2"].thickness * 1e6) + own + mutual)
+    return low * (1 - crowding_drop(s, stack, freq))
 
 
 def inductance_wheeler(s: Spiral):
@@ -238,10 +332,7 @@ def crowding(s: Spiral, rsh, freq):
     the authors checked their quadratic, and the share is what carries it there."""
     if freq <= 0:
         return 1.0
-    if rsh <= 0:
-        raise ModelError(f"sheet resistance {rsh} is not positive")
-    w, pitch = s.width_um * 1e-6, (s.width_um + s.space_um) * 1e-6
-    f_crit = CROWDING_FCRIT / (2 * math.pi * MU0) * pitch * rsh / w ** 2
+    f_crit = crowding_fcrit(s, rsh)
     rise = CROWDING_GAIN * (freq / f_crit) ** 2
     lengths = [s.outer_um - 2 * k * (s.width_um + s.space_um) - s.width_um for k in range(s.turns)]
     shares = [(k + 0.5) * CROWDING_SHARE for k in range(s.turns)]
@@ -424,7 +515,7 @@ def resistance_terms(s: Spiral, stack, freq=0.0, temp=TNOM):
     if winding_um <= 0:
         raise ModelError("the joints take more than the whole winding")
     r2 = sheet(top2, freq, temp) / width
-    winding, rsh_dc, absorbed = r2 * winding_um, sheet(top2, 0.0, temp), 0
+    winding, absorbed = r2 * winding_um, 0
     if s.scheme == "parallel" and joints:
         r1 = sheet(top1, freq, temp) / width
         x1, x2 = stacked_reactance(s, stack, freq)
@@ -443,9 +534,7 @@ def resistance_terms(s: Spiral, stack, freq=0.0, temp=TNOM):
         # no drawn joints: TopMetal1 in parallel under the whole winding
         r1 = sheet(top1, freq, temp) / width
         winding = winding_um / (1 / r1 + 1 / r2)
-    if s.scheme == "parallel":
-        rsh_dc = 1 / (1 / sheet(top2, 0.0, temp) + 1 / sheet(top1, 0.0, temp))
-    terms = {"winding": winding * crowding(s, rsh_dc, freq),
+    terms = {"winding": winding * crowding(s, winding_sheet(s, stack, temp), freq),
              "bars": 0.0, "vias": 0.0, "leads": 0.0, "lead_vias": 0.0}
     if joints:
         terms["bars"] = joints.crossings * joints.bar / width * (sheet(top2, freq, temp)
@@ -534,7 +623,7 @@ class Result:
 def evaluate(s: Spiral, stack, freq=2.44e9, temp=TNOM, l_h=None, rs=None):
     """The model's figures at a frequency and temperature. l_h and rs, when given, stand
     in for the model's L and Rs (a second calculation's), with the model's shunt paths."""
-    l_h = inductance(s, stack) if l_h is None else l_h
+    l_h = inductance(s, stack, freq) if l_h is None else l_h
     rs = resistance(s, stack, freq, temp) if rs is None else rs
     if l_h <= 0 or rs <= 0:
         raise ModelError(f"L {l_h} H and Rs {rs} ohm must be positive")
@@ -567,4 +656,6 @@ SIZES = {
     "spiral_p3_shield": Spiral("octagon", 3, 8.0, 2.5, 140.0, "parallel", shield=True),
     "spiral_sq3":       Spiral("square", 3, 8.0, 2.5, 110.0, "single"),
     "spiral_two_n3":    Spiral("octagon", 3, 8.0, 2.5, 130.0, "single", device="inductor2"),
+    # the VCO's tank spiral, as lcosc/vco/chosen.py gives it
+    "spiral_vco":       Spiral("octagon", 2, 10.0, 2.0, 237.55, "parallel"),
 }

@@ -4,7 +4,8 @@
 
 import math
 
-from .model import (CROWDING_FCRIT, CROWDING_GAIN, CROWDING_SHARE, GMD_BAR, MU0, PERIMETER, SHEET,
+from .model import (CROWDING_FCRIT, CROWDING_GAIN, CROWDING_SHARE, GMD_BAR, MU0, PERIMETER,
+                    ROLLOFF_GAIN, ROLLOFF_KNEE, SHEET, SHEET_BIAS,
                     SIDES, TCR_AL, Spiral, TNOM, evaluate, resistance, sheet, skin)
 
 FIT_TEMPS = (-40.0, 125.0)
@@ -67,7 +68,8 @@ def library(stack, freq=2.44e9):
     cells can hold only one subcircuit of each name. Each instance that the
     extracted netlists write carries l, r, tc1 and tc2 of its geometry. An instance
     with the kit's sizes alone gets the kit's own form, an octagon in TopMetal2,
-    from the same L (current sheet and thickness term) and Rs as the model: the winding at
+    from the same L (current sheet less its bias, thickness term, and the crowding's drop at
+    the frequency) and Rs as the model: the winding at
     the plane-conductor sheet resistance, times the model's crowding factor written out
     over the turns (the sums of its turn lengths and shares in closed form). Its temperature
     terms follow the same way: the sheet resistance moves with the metal and its skin depth,
@@ -129,7 +131,10 @@ def library(stack, freq=2.44e9):
             f".param tcs1 = {{yc1 / {t1:g} - tcs2 * {t1:g}}}",
             ".param tcv1 = {r > 0 ? tc1 : tcs1}",
             ".param tcv2 = {r > 0 ? tc2 : tcs2}",
-            ".param lval = {l > 0 ? l : lsheet + lthick}",
+            # the crowded current's drop of L, A u / (B + u) with u = (f / f_crit)^2
+            f".param ucrowd = {{({freq:.6e} / fcrit) ** 2}}",
+            f".param ldrop = {{{ROLLOFF_GAIN} * ucrowd / ({ROLLOFF_KNEE} + ucrowd)}}",
+            f".param lval = {{l > 0 ? l : (lsheet * {1 - SHEET_BIAS['octagon']:.6f} + lthick) * (1 - ldrop)}}",
             ".param rval = {r > 0 ? r : rsheet}",
             # two leads of length lead from the ports to the tank capacitors, at a pitch of
             # lpitch: twice the bar's partial self less the pair's mutual (Grover)

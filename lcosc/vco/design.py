@@ -56,25 +56,48 @@ class SpiralChoice:
     area_um2: float
 
 
-def inner_for(turns, width, space, l_nh, stack, scheme="parallel", shape="octagon"):
-    """Inner diameter, on a 0.01 um step, whose model L is nearest l_nh; None if no
-    diameter of 20 um to 400 um reaches it."""
-    def l_of(inner):
-        return model.inductance(Spiral(shape, turns, width, space, inner, scheme), stack) * 1e9
+def checked(spiral):
+    """The spiral, or a DesignError where it lies outside the grid on which the model's L
+    was checked against the filament solve."""
+    from ..spiral.check import CheckError, require_inside
+    try:
+        require_inside(spiral)
+    except CheckError as error:
+        raise DesignError(str(error)) from None
+    return spiral
 
-    low, high = 20.0, 400.0
+
+def inner_for(turns, width, space, l_nh, stack, scheme="parallel", shape="octagon"):
+    """Inner diameter, on a 0.01 um step, whose model L at 2.44 GHz is nearest l_nh; None if
+    no diameter of the checked grid reaches it. Turns, width and space outside the grid
+    are refused."""
+    from ..spiral.check import GRID_INNER
+    checked(Spiral(shape, turns, width, space, min(GRID_INNER), scheme))
+
+    # steps of 10 nm, where the generator can draw the outline and the model sees its joints
+    def l_of(step):
+        return model.inductance(Spiral(shape, turns, width, space, step / 100, scheme), stack, FREQ) * 1e9
+
+    low, high = round(min(GRID_INNER) * 100), round(max(GRID_INNER) * 100)
     if not l_of(low) <= l_nh <= l_of(high):
         return None
-    for _ in range(60):
-        middle = (low + high) / 2
+    while high - low > 1:
+        middle = (low + high) // 2
         low, high = (middle, high) if l_of(middle) < l_nh else (low, middle)
-    return round((low + high) / 2, 2)
+    return min((low, high), key=lambda step: abs(l_of(step) - l_nh)) / 100
 
 
-def spiral_choices(l_nh, stack, budget_um2, turns=(2, 3, 4), widths=(6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0),
-                   spaces=(2.0, 2.5, 3.0)):
-    """Every parallel octagon of the grid that reaches l_nh, that the generator can draw and
-    whose outline fits the budget, with its Q at 2.44 GHz at 27 C and 125 C."""
+# 3 turns are left out: there the model's L lies up to 5.6 % over the filament solve
+# (doc/spiral_inductance_check.rst)
+SEARCH_TURNS  = (2, 4)
+SEARCH_WIDTHS = (6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0)
+SEARCH_SPACES = (2.0, 2.5, 3.0)
+
+
+def spiral_choices(l_nh, stack, budget_um2, turns=SEARCH_TURNS, widths=SEARCH_WIDTHS,
+                   spaces=SEARCH_SPACES):
+    """Every parallel octagon of the search that reaches l_nh, that the generator can draw
+    and whose outline fits the budget, with its Q at 2.44 GHz at 27 C and 125 C."""
     choices = []
     for n in turns:
         for w in widths:
@@ -82,7 +105,7 @@ def spiral_choices(l_nh, stack, budget_um2, turns=(2, 3, 4), widths=(6.0, 7.0, 8
                 inner = inner_for(n, w, s, l_nh, stack)
                 if inner is None:
                     continue
-                spiral = Spiral("octagon", n, w, s, inner, "parallel")
+                spiral = checked(Spiral("octagon", n, w, s, inner, "parallel"))
                 if model.joints_of(spiral) is None:
                     continue
                 area = spiral.outer_um ** 2

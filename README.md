@@ -33,6 +33,7 @@ The following spiral cells are built and signed off in `signoff/spirals.toml`. E
 | spiral_p3_shield | spiral_p3 over a patterned Metal1 ground shield tied to B |
 | spiral_sq3 | Square outline, 3 turns, TopMetal2 |
 | spiral_two_n3 | Two-port octagon (inductor2), 3 turns, TopMetal2 |
+| spiral_vco | The VCO's tank spiral as its sizing code chooses it: octagon, parallel branch, 2 turns of 10 um at 2 um, inner diameter 237.55 um |
 
 Each spiral's extracted netlist is written by the project's own closed-form model (`lcosc/spiral`), because Magic cannot extract an inductor. It holds the kit device with the values of its geometry and the capacitance of the winding as plain elements, and `netlist/inductors.spice` holds the one model of inductor3 and inductor2 that every cell uses. The datasheet of the spirals is doc/spirals.rst.
 
@@ -54,8 +55,9 @@ The two commands below do all of the set-up, including the Python environment.
 `make geometry` measures each spiral's GDS (turns, width, space, outer size, shunts, shield pitch and slot along fixed lines) and compares every measure with the generator's parameters within 1 nm. CI runs it.
 `make rules` runs the project's three layout rules (`flow/layout_rules.py`, section 5) on every built cell and prints each result. CI runs it, and a cell that cannot be read fails.
 `make spiral-datasheet` writes doc/spirals.rst from the last `signoff run signoff/spirals.toml` and keeps that run's values as the datasheet's test case.
-`make spiral-inductance` writes doc/spiral_inductance.rst (the model's L beside the partial-inductance sum over the drawn bars, at 3 um, 0.1 um and 0.001 um of metal, with and without leads, and for the kit's inductor3 geometry) and doc/spiral_inductance_grid.rst (the same check over 2 to 4 turns, widths of 4 um to 12 um and inner diameters of 80 um to 180 um, both outlines). A unit test checks that both are current.
-`make spiral-resistance` writes doc/spiral_resistance.rst: the series resistance and L of every spiral cell at DC and 2.44 GHz by the project's filament solve (lcosc/spiral/solve.py: 12 by 6 filaments a bar, graded toward the faces, TopVia2 at 1.1 ohm a cut from the kit's ITF, the parallel cells also with their TopMetal1 shunt coupled), beside the model's Rs, a sweep of two cells at 1.22 and 4.88 GHz, and the paper's Table 1 geometry at 5, 6 and 7 turns (8 by 4 filaments, one check at 12 by 6). It also writes doc/spiral_solve.csv, which the model's tests, the spiral datasheet and doc/spiral_table2.rst read. It took 6.5 minutes on this machine (2026-12-25, two BLAS threads), and is run outside CI. The model's Rs lies within 1 % of it on the single cells and 7 % over it on the parallel cells at 2.44 GHz (doc/spirals.rst, section 4).
+`make spiral-inductance` writes doc/spiral_inductance.rst (the model's L beside the partial-inductance sum over the drawn bars of the TopMetal2 path, at 3 um, 0.1 um and 0.001 um of metal, with and without leads, and for the kit's inductor3 geometry) and doc/spiral_inductance_grid.rst (the same over 2 to 4 turns, widths of 4 um to 12 um and inner diameters of 80 um to 180 um, both outlines). A unit test checks that both are current.
+`make spiral-check-solve` solves every spiral cell and a grid that spans the sizing code's search (2 to 4 turns, widths of 6 um to 12 um, spaces of 2 um and 3 um, inner diameters of 60 um to 260 um, both outlines and both schemes) with the project's filament solve at 0 Hz and 2.44 GHz (6 by 3 filaments a bar, both metals of a parallel spiral coupled), writes doc/spiral_inductance_solve.csv, and compares the model's L with it in doc/spiral_inductance_check.rst. It is run outside CI. `make spiral-check`, which CI runs, compares the model with the committed solve and fails on any point past 3 % that signoff/pending does not list, and on a listed pattern that no longer misses.
+`make spiral-resistance` writes doc/spiral_resistance.rst: the series resistance and L of every spiral cell at DC and 2.44 GHz by the project's filament solve (lcosc/spiral/solve.py: 12 by 6 filaments a bar, graded toward the faces, TopVia2 at 1.1 ohm a cut from the kit's ITF, the parallel cells also with their TopMetal1 shunt coupled), beside the model's Rs, a sweep of two cells at 1.22 and 4.88 GHz, and the paper's Table 1 geometry at 5, 6 and 7 turns (8 by 4 filaments, one check at 12 by 6). It also writes doc/spiral_solve.csv, which the model's tests, the spiral datasheet and doc/spiral_table2.rst read. It took 6.5 minutes on this machine (2026-12-25, two BLAS threads), and is run outside CI. The model's Rs lies within 1 % of it on the single cells and 7 % over it on spiral_p2 and spiral_p3 at 2.44 GHz, and 19 % over it on spiral_vco, whose 10 um parallel winding runs far past the range of the crowding term (a listed miss; doc/spirals.rst, section 4). The run of 2026-12-25 with spiral_vco took about 7 minutes.
 `make benchmark` reports the time of the spiral model over 1000 geometries. On 2026-12-25 on this 8-core machine, with the Rs that follows the drawn joints and the parallel cells' coupled branches, it gave 496 us a geometry for L, Rs, C and Q at 2.44 GHz (most of it the generator's plan and the shunt's via joints, worked out once a geometry and kept), 516 us for the same at three temperatures, and 1.12 ms for the extracted netlist text. Before that Rs it gave 3.9 us and 17.2 us.
 
 ### 2.1 A primitive at a size of your choosing
@@ -126,27 +128,30 @@ The following figures of the base-bias cells and the biased arrays come from the
 
 The collector current split of the pair is zero at every corner without mismatch. Its spread under mismatch (sigma of 13 % at Nx = 4 and 16 % at Nx = 8, tt) is recorded in a stretch row.
 
-The spiral figures below come from `signoff run signoff/spirals.toml` (2026-12-25, on the corrected Rs), differential across LA and LB at 2.44 GHz. The model's L is the current-sheet value with a thickness term. Against the project's partial-inductance sum over the drawn bars it is within 3 % on the 2- and 4-turn cells and 4 % to 7 % high on the 3-turn cells, an open item (doc/spirals.rst, section 3). Its Rs holds the plane-conductor skin factor, current crowding, the crossings, port leads and TopVia2 pads, and meets the project's filament solve within 1 % on the single cells and 7 % on the parallel ones (doc/spirals.rst, section 4). spiral_p3 and spiral_p3_shield miss their Q rows at 125 C, open items.
+The spiral figures below come from `signoff run signoff/spirals.toml` (2026-12-25, on the model with the TopMetal1 shunt in its L), differential across LA and LB at 2.44 GHz. The model's L is the current-sheet value less its bias against a sum over closed concentric turns, with a thickness term, the TopMetal1 shunt's share of the current in a parallel spiral and the fall of L with current crowding. Against the project's filament solve at 2.44 GHz it lies within 3 % (from -0.2 % to +2.0 %) on every 2- and 4-turn point of the cells and of a grid over the sizing code's search, and 3.9 % to 5.3 % high on the 3-turn cells, with 29 of the 109 grid points of 3 turns past 3 %, open items (doc/spiral_inductance_check.rst). Its Rs holds the plane-conductor skin factor, current crowding, the crossings, port leads and TopVia2 pads, and meets the filament solve within 1 % on the single cells and 7 % on the parallel ones (doc/spirals.rst, section 4). spiral_p2 misses its L row (0.899 nH against at least 0.9 nH), and spiral_p3 and spiral_p3_shield miss their Q rows at 125 C, open items.
 
 | Cell | L at tt | Q at tt | Least Q (125 C) | Self-resonance |
 |---|---|---|---|---|
-| spiral_n3, TopMetal2 | 2.353 nH | 8.71 | 6.81 | 62.0 GHz |
-| spiral_p3, parallel branch | 2.563 nH | 9.19 | 7.70 | 56.4 GHz |
-| spiral_p3_shield, parallel branch and shield | 2.630 nH | 9.80 | 8.09 | 14.1 GHz |
+| spiral_n3, TopMetal2 | 2.295 nH | 8.52 | 6.65 | 62.8 GHz |
+| spiral_p3, parallel branch | 2.353 nH | 8.56 | 7.16 | 58.8 GHz |
+| spiral_p3_shield, parallel branch and shield | 2.409 nH | 9.02 | 7.45 | 14.7 GHz |
+| spiral_vco, the VCO's spiral | 2.016 nH | 11.34 | 10.20 | 56.2 GHz |
+
+spiral_vco's rows come from the tank: L within the tiling's 3 % band on 2.05 nH less the 43.9 pH of the tank leads (1.945 nH to 2.067 nH), and Q at least 9.25, the model's Q at 125 C on which the tank's Rp and the tail current were sized. The bench's Q (Im Z over Re Z of the extracted cell, driven across LA and LB) lies about 10 % above that figure, which takes the VCO paper's equation (1) with one end of the spiral grounded.
 
 The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The chosen tank (L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit) has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts.
 
-The VCO's core figures below come from `signoff run signoff/vco.toml` (2026-12-25) on the schematic (netlist/vco.spice), because the VCO has no layout yet. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes.
+The VCO's core figures below come from `signoff run signoff/vco.toml` (2026-12-25, with the spiral chosen on the model with the shunt and IBIAS of 251 uA) on the schematic (netlist/vco.spice), because the VCO has no layout yet. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes.
 
 | Corner | Start-up (ns) | Least swing (Vpp) | Peak Vce (V) | Envelope ripple (%) | Supply current (mA) |
 |---|---|---|---|---|---|
-| tt | 10.8 | 1.144 | 0.906 | 0.003 | 2.759 |
-| ss_cold | 24.5 | 1.050 | 0.949 | 0.71 | 2.659 |
-| ss_hot | 15.4 | 0.759 | 0.800 | 0.025 | 2.788 |
-| ff_cold | 9.0 | 1.554 | 0.972 | 0.006 | 2.750 |
-| ff_hot | 10.0 | 1.077 | 0.822 | 0.002 | 2.878 |
+| tt | 10.9 | 1.093 | 0.890 | 0.002 | 2.652 |
+| ss_cold | 24.3 | 0.888 | 0.935 | 0.69 | 2.553 |
+| ss_hot | 15.4 | 0.811 | 0.800 | 0.021 | 2.680 |
+| ff_cold | 9.0 | 1.307 | 0.949 | 0.006 | 2.642 |
+| ff_hot | 10.2 | 1.139 | 0.827 | 0.001 | 2.768 |
 
-The rows ask at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA. The swing runs 26 % (ss_hot) to 79 % (ff_cold) above the sizing code's estimate for a fully switched pair, (4 / pi) I Rp, most likely because the tail filter lets the pair draw current peaks above the tail current, and at every corner but ss_hot it passes the 1.0 Vpp at which the pair's collector-base junctions open. At tt and code 7 the peak Vce of 0.857 V over the last 10 ns lies within 4 % of the mean Vbe (0.630 V) plus the single-ended peak (0.264 V) of the same run. The bench starts the varactor bases and VB from the operating point. At mid window they are already settled: the junctions stay reverse biased on signal, and in a run of the same deck that also wrote the bases (`signoff sim`, code 7) their mean over each 3 ns stayed within 6 mV of VB (0.280 V at ss_hot, 0.272 V at ff_hot) from EN to the end. The bases sink on signal only near VTUNE = 0 V, which the cover bench will run. The fault tail_half (tests/faults/tail_half.patch, the tail mirror's output units at half width) drops the swing to 0.266 Vpp at ss_hot, and the sign-off catches it.
+The rows ask at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA. The swing runs 30 % (ss_cold) to 81 % (ff_cold) above the sizing code's estimate for a fully switched pair, (4 / pi) I Rp at the least Rp (26 % to 79 % with the first spiral), most likely because the tail filter lets the pair draw current peaks above the tail current, and at tt, ff_cold and ff_hot it passes the 1.0 Vpp at which the pair's collector-base junctions open. In the run of the first spiral (7 um, IBIAS 262 uA), at tt and code 7 the peak Vce of 0.857 V over the last 10 ns lay within 4 % of the mean Vbe (0.630 V) plus the single-ended peak (0.264 V) of the same run. The bench starts the varactor bases and VB from the operating point. At mid window they are already settled: the junctions stay reverse biased on signal, and in a run of the same deck on the first spiral that also wrote the bases (`signoff sim`, code 7) their mean over each 3 ns stayed within 6 mV of VB (0.280 V at ss_hot, 0.272 V at ff_hot) from EN to the end. The bases sink on signal only near VTUNE = 0 V, which the cover bench will run. The fault tail_half (tests/faults/tail_half.patch, the tail mirror's output units at half width) drops the swing to 0.293 Vpp at ss_hot (0.266 Vpp with the first spiral), and the sign-off catches it.
 
 ### 4.1 CI budget
 
