@@ -18,14 +18,14 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  := hbt_pair_nx4 hbt_pair_nx8 tail_mirror_1x8 tail_mirror_1x40 \
           capbank_unit_c200 capbank_unit_c400 varactor_array_n8 varactor_array_n16 \
-          varactor_array_vb_n8 varactor_array_vb_n16 varactor_bias_r1k5 varactor_bias_r3k \
+          varactor_array_vb_n8 varactor_array_vb_n16 varactor_array_vb_n14 varactor_bias_r1k5 varactor_bias_r3k \
           guard_ring_w05 guard_ring_w10
 SPIRALS := spiral_n2 spiral_n3 spiral_n4 spiral_p2 spiral_p3 spiral_p3_shield \
            spiral_sq3 spiral_two_n3 spiral_vco
 # the fixed sizes of lcosc/primitives/sizes.py, signed off by signoff/sizes.toml
 SZ_CELLS = $(shell python3 -c "import sys; sys.path.insert(0, '.'); from lcosc.primitives.sizes import CASES; print(*CASES)")
 
-.PHONY: all venv netlist layout layout-primitives build sizes sizes-rules geometry rules signoff-vco \
+.PHONY: all venv netlist layout layout-primitives build prelayout prelayout-extract sizes sizes-rules geometry rules signoff-vco \
         signoff-primitives signoff-sizes \
         signoff-primitives_crossings signoff-spirals spiral-datasheet spiral-inductance spiral-resistance spiral-check \
         spiral-check-solve large-signal tiling table2 benchmark test unit \
@@ -35,7 +35,7 @@ SZ_CELLS = $(shell python3 -c "import sys; sys.path.insert(0, '.'); from lcosc.p
 # Main job: build from source and sign off the VCO
 # ----------------------------------------------------------------------------
 
-all: build signoff-vco
+all: build signoff-primitives prelayout signoff-vco
 
 venv: $(VENV)/.done
 
@@ -64,6 +64,20 @@ layout-primitives:
 	klayout -zz -r flow/layout.py -rd out=build/gds -rd cells="$(CELLS)"
 
 build: build/netlist/.done layout
+
+# the VCO's pre-layout view (lcosc/vco/prelayout.py): netlist/vco.spice with the extracted
+# netlists of its primitives from the last `signoff run signoff/primitives.toml`
+EXTRACTED ?= build/signoff/primitives/netlists
+prelayout: venv
+	$(PY) flow/prelayout.py --extracted $(EXTRACTED) --out build/prelayout/vco.spice
+
+# the same from a fresh layout and extraction of the VCO's primitives, which a fault
+# whose patch touches a primitive needs
+prelayout-extract: venv
+	cells="$$($(PY) flow/prelayout.py --cells)"; \
+	klayout -zz -r flow/layout.py -rd out=build/gds -rd cells="$$cells"; \
+	signoff extract signoff/primitives.toml $$cells
+	$(MAKE) --no-print-directory prelayout EXTRACTED=build/extracted
 
 # the fixed sizes, netlists and GDS, into build/sizes
 sizes: venv
@@ -153,7 +167,7 @@ benchmark: venv
 test: venv
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory unit build geometry rules spiral-check signoff-primitives signoff-spirals sizes-rules signoff-sizes \
-	    signoff-vco pending; \
+	    prelayout signoff-vco pending; \
 	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"
 
 unit: venv

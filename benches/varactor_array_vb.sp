@@ -34,6 +34,17 @@ l16hip vdd p16hi 1
 l16hin vdd n16hi 1
 i16hi n16hi p16hi dc 0 ac 1
 
+x14lob nb vb14lo vdd 0 varactor_bias_r1k5
+x14lo p14lo n14lo vtlo vb14lo 0 varactor_array_vb_n14
+l14lop vdd p14lo 1
+l14lon vdd n14lo 1
+i14lo n14lo p14lo dc 0 ac 1
+x14hib nb vb14hi vdd 0 varactor_bias_r1k5
+x14hi p14hi n14hi vthi vb14hi 0 varactor_array_vb_n14
+l14hip vdd p14hi 1
+l14hin vdd n14hi 1
+i14hi n14hi p14hi dc 0 ac 1
+
 .control
 op
 let vb = v(vb8lo)
@@ -49,6 +60,13 @@ let c16lo = 1e15 * imag(y16lo) / w
 let c16hi = 1e15 * imag(y16hi) / w
 let d8 = 100 * (c8lo - c8hi) / c8lo
 let d16 = 100 * (c16lo - c16hi) / c16lo
+let y14lo = 1 / (v(p14lo) - v(n14lo))
+let y14hi = 1 / (v(p14hi) - v(n14hi))
+let c14lo = 1e15 * imag(y14lo) / w
+let c14hi = 1e15 * imag(y14hi) / w
+let d14 = 100 * (c14lo - c14hi) / c14lo
+let q14lo = imag(y14lo) / real(y14lo)
+let q14hi = imag(y14hi) / real(y14hi)
 let q8lo = imag(y8lo) / real(y8lo)
 let q8hi = imag(y8hi) / real(y8hi)
 let q16lo = imag(y16lo) / real(y16lo)
@@ -64,5 +82,10 @@ echo c_vt108_n16_ff = $&c16hi
 echo change_n16_pct = $&d16
 echo q_vt0_n16 = $&q16lo
 echo q_vt108_n16 = $&q16hi
+echo c_vt0_n14_ff = $&c14lo
+echo c_vt108_n14_ff = $&c14hi
+echo change_n14_pct = $&d14
+echo q_vt0_n14 = $&q14lo
+echo q_vt108_n14 = $&q14hi
 .endc
 .end

@@ -8,7 +8,7 @@
 * benches/vco_core_post.py: the tank nodes (the pair's collectors) and the
 * pair's common emitter.
 
-.param ibias = 251u
+.param ibias = 250u
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0

@@ -6,7 +6,7 @@
 * current holds the tail, the reference current drawn from the same supply
 * and the VB branch. The row sets the supply to 1.2 V.
 
-.param ibias = 251u
+.param ibias = 250u
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0

@@ -110,3 +110,49 @@ With the tank of attempt 4, the crossing ff_wcs_cold (ff transistors, wcs passiv
 gap between bands (worst width/step 0.858). With the tank of attempt 5 every crossing closes, and
 ff_wcs_cold is the narrowest at 1.103 steps, with 106.4 MHz and 171.6 MHz of span margin.
 No large-signal run was made at the hot crossings, which take the small-signal capacitance.
+
+5 The cover bench on the pre-layout view
+========================================
+
+The tiling is a small-signal estimate on the extracted cells. The cover bench
+(benches/vco_cover.py) runs the oscillator itself on the pre-layout view: the schematic's
+hierarchy with the extracted netlists of the five primitives, the spiral's model netlist and
+100 fF of wiring estimate on each tank node (doc/vco_cover.rst). Two attempts were made on it.
+The rule of architecture section 2.4.2 asks that the bench clear each ISM edge by at least 1 %
+(about 24 MHz) at the five locked corners before the layout of vco_core is started.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was changed
+     - Run
+     - Result
+   * - 6
+     - Nothing: the tank of attempt 5 (L = 2.05 nH with the spiral of 2 turns of 10 um at 2 um,
+       inner 237.55 um, on the model with the TopMetal1 shunt), on the pre-layout view
+     - The cover bench through ``signoff sim`` at the five corners, the first form of its chain
+       (each side ended at the first code past the edge)
+     - At ff_cold the lowest point, code 7 at vtune_lo, runs at 2.4455 GHz: the low ISM edge is
+       missed by 45.5 MHz and no band holds 2.44175 GHz, so the span is not a number. The
+       transients run 2.3 % to 2.7 % above their AC resonance. ss_cold passes 2.400 GHz by only
+       4.0 MHz at code 4 (a higher code was not run). The other corners pass both edges.
+   * - 7
+     - The total inductance raised from 2.05 nH to 2.19 nH (COVER_L_NH in flow/vco_sizing.py),
+       so that every band moves down by about 3.3 %: the sizing code's spiral of 2 turns of 8 um
+       at 2 um, inner 245.18 um (2.146 nH by the model, Q 8.90 at 125 C), IBIAS 250 uA
+     - ``signoff run signoff/vco.toml`` (doc/vco_cover.rst)
+     - Both edges are cleared by at least 1 % at the five corners (doc/vco_cover.rst). The low
+       edge is closest at ff_cold, code 7 at vtune_lo, 2.3648 GHz (35.2 MHz, 1.47 %), the last
+       code; the high edge at ss_hot, code 0 at vtune_hi, 2.5930 GHz (109.5 MHz). The
+       transients run 2.4 % to 3.0 % above their AC resonance at the chain ends.
+
+The whole band moves with 1 / sqrt(L), and the bank and varactor keep their share of the tank,
+so the raise of L changes no band's width over its step. The high edge had about 4 % to spare at
+ss_hot, so it takes the shift. The tiling itself (sections 1 to 4) was not closed again with the
+cover bench's factors; that stays open (lcosc:tiling:cover_factors in signoff/pending).
+The spiral of attempt 7 showed a fault of the spiral generator: at a space of 2 um and widths of
+8 um and 12 um, the crossing's bar, rounded to the grid, came 2.4 nm inside TopMetal2's 2 um
+(TM2.b) of the far via pad. The generator now keeps that pad clear by the kit's least space
+(tests/test_spiral_layout.py, test_crossing_keeps_topmetal2_space); the other spiral cells are
+unchanged to the last shape.

@@ -435,3 +435,92 @@ is covered now and is listed in the following table. Figures are from the projec
        the sizing code's refusals), ``flow/spiral_check.py --pending signoff/pending`` in CI, and
        the rows l_vco, q_vco and srf_vco in ``signoff run signoff/spirals.toml``. The 3-turn points
        that miss stand in signoff/pending.
+
+The findings on the oscillator against the tiling, and those of the reviewer on the changed plan,
+are covered as follows. The figures are from the cover bench on the pre-layout view
+(doc/vco_cover.rst, from ``signoff run signoff/vco.toml``) and from the runs that
+doc/band_tiling_attempts.rst (section 5) names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1 Schematic against extracted cells
+     - The schematic ran 12 % to 22 % above the tiling at tt and reached the ISM band at ss_hot
+       only; the extracted cells hold about 0.57 pF more tank capacitance.
+     - Serious
+     - The VCO's benches run on the pre-layout view (lcosc/vco/prelayout.py, ``make
+       prelayout``): the schematic's hierarchy with the extracted netlists of its five
+       primitives from the same run of signoff/primitives.toml, and the floor plan's wiring
+       estimate. The VCO's varactor cell of 14 devices a side is a primitive cell of
+       signoff/primitives.toml, signed off there first. The core, idd and cover benches no
+       longer run on the bare schematic in CI.
+     - signoff/vco.toml (the cell vco on build/prelayout/vco.spice), tests/test_vco_prelayout.py
+       (the view built from extracted netlists, ports in the schematic's order, garbled and
+       missing netlists fail), the rows var_vb_*_n14 of signoff/primitives.toml.
+   * - F2 Large-signal factor
+     - The transient frequency lay 0.4 % to 3.8 % above the AC resonance of the same netlist,
+       against the tiling's margins of 1.1 %.
+     - Serious
+     - The cover bench prints at every point its AC resonance (Im Z = 0 of the differential
+       tank impedance at the operating point) and the factor, transient over AC, less 1.
+     - benches/vco_cover.py, lcosc/vco/cover.py (resonance against a hand LC, a crossing in the
+       wrong sense or outside the sweep fails), doc/vco_cover.rst.
+   * - F3 Unsettled bases
+     - 40 ns after EN at VTUNE = 0 V the bases still sank by up to 2.7 mV/ns and the frequency
+       rose by up to 13 MHz per 10 ns.
+     - Serious
+     - At vtune_lo the bases and VB start from their settled values by .ic, computed from the
+       swing of a first short run and the kit's junction current averaged over it
+       (lcosc/vco/bases.py), and the frequency is read only where the last 20 periods agree
+       with the 20 before within 0.1 %.
+     - tests/test_vco_bases.py (the mean current against a numerical average, the balance of
+       feed and junction current, a swing beyond any balance fails), tests/test_vco_cover.py (a
+       run that never settles gives no figure), and the comparison with a 2 us run in
+       doc/vco_settled_bases.csv (flow/settled_check.py, outside CI).
+   * - F5 One factor per corner
+     - A corner's mean factor misplaces the high edge by about 41 MHz against a 24 MHz margin.
+     - Serious
+     - The cover bench measures the factor at each point (corner, code and VTUNE end) that sets
+       the span. The tiling (flow/tiling.py) does not take those factors yet; the tank was
+       re-sized on the cover bench's own figures instead (section 5 of
+       doc/band_tiling_attempts.rst). Open: lcosc:tiling:cover_factors in signoff/pending.
+     - doc/vco_cover.rst (the factor at each point).
+   * - F6 No margin before layout
+     - Re-sizing could stop 1 MHz inside an edge, with the drawn wiring, the crossings, the
+       settled bases' tolerance and the mismatch samples still to come.
+     - Serious
+     - The tank was re-sized until the cover bench on the pre-layout view clears each ISM edge by
+       at least 1 % at the five corners, the chain running one code past each edge so that the
+       span shows the margin.
+     - doc/vco_cover.rst (margins per corner), doc/band_tiling_attempts.rst (attempts 6 and 7).
+   * - F7 The estimate counted twice
+     - An estimate written into a deck would stay there when the decks run on the extracted
+       cells.
+     - Serious
+     - The estimate is a capacitor per tank node in the pre-layout view's top cell, named
+       cwire_estimate_*, and in no deck; the spiral's own capacitance is in its netlist and is
+       not estimated again.
+     - tests/test_vco_prelayout.py (no deck holds an estimate; a VCO deck loads the tank with the
+       locked cload_f only; an estimate in a deck is found).
+   * - F8 CI budget on 2 cores
+     - The planned work passed the 120-minute limit on 2 cores.
+     - Serious
+     - One transient of the pre-layout view was timed before the cover bench was written (30 ns
+       at 5 ps with KLU, 46 s on one core at tt), the cover bench uses KLU at 5 ps (within 0.1 %
+       of 2 ps at one point, doc/vco_cover_step.csv), and each bench runs on one view only. The
+       README's CI table gives the measured core minutes.
+     - README, section 4.1; doc/vco_cover_step.csv (flow/step_check.py).
+   * - F9 A patched primitive in the view
+     - tail_half patched the mirror's generator, but the view would take the unpatched mirror's
+       extraction.
+     - Minor
+     - The patch turns every second output unit of the mirror into a dummy in the unit order
+       that both generators follow, and the fault's build (``make netlist prelayout-extract``)
+       draws and extracts the VCO's primitives again (``signoff extract``) and rebuilds the view.
+     - The tail_half entry of signoff/vco.toml, caught by the swing row on the view.

@@ -4,12 +4,9 @@
 
 import argparse
 import csv
-import os
 import re
 import shutil
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lcosc.large_signal import MeasurementError, check_steps, fundamental, read_wrdata, settling
+from lcosc import ngspice
 from lcosc.spice import SpiceError, number
 
 F0       = 2.44e9
@@ -147,27 +145,12 @@ def deck(corner, vtune, amplitude, stop, paths, cells, bases):
     return "\n".join(lines) + "\n"
 
 
-def kit_dir():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
 def run_deck(text, folder):
     """One ngspice run in its own folder, one thread; its stdout and wall time."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "waves.txt").unlink(missing_ok=True)
-    shutil.copy(kit_dir() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    start = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    wall = time.monotonic() - start
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = re.findall(r"^Error.*$", log, re.M)
-    if done.returncode != 0 or errors:
-        raise RunError(f"ngspice failed in {folder}: {'; '.join(errors[:3]) or done.returncode}")
-    return done.stdout, wall
+    try:
+        return ngspice.run_deck(text, folder, remove=("waves.txt",))
+    except ngspice.NgspiceError as error:
+        raise RunError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

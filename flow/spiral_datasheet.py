@@ -278,15 +278,15 @@ def resistance_section(stack, source=SOLVE):
                   f"     - {model.q:.2f}", f"     - {second.q:.2f}"]
     lines += [
         "",
-        "The model meets the solve within 3 % at DC on every cell and within 10 % at 2.44 GHz on",
-        "every cell but spiral_vco, as tests/test_spiral_model.py requires. The single cells lie",
-        "within 1 % at 2.44 GHz; spiral_p2 and spiral_p3 lie about 7 % over the solve there, where",
-        "the crowding of the stacked pair is taken from the two metals' sheet resistance in",
-        "parallel. spiral_vco, whose 10 um parallel winding stands at 7.6 times Kuhn and Ibrahim's",
-        "critical frequency, far past the range of their quadratic, lies 19 % over it: a listed",
-        "miss (lcosc:model:spiral_resistance_crowding in signoff/pending), on the safe side for the",
-        "tank's Rp, which was sized on the model's Q. Q by the solve takes the solve's own L, which",
-        "lies 1 % to 5 % under the model's (section 3).",
+        "The model meets the solve within 3 % at DC and 10 % at 2.44 GHz on every cell, as",
+        "tests/test_spiral_model.py requires. The single cells lie within 1 % at 2.44 GHz; the",
+        "parallel cells lie about 7 % over the solve there, where the crowding of the stacked pair",
+        "is taken from the two metals' sheet resistance in parallel. A 10 um parallel winding (the",
+        "VCO's spiral of the first re-sizing, 2 turns at 2 um, inner 237.55 um), at 7.6 times Kuhn",
+        "and Ibrahim's critical frequency and far past the range of their quadratic, lay 19 % over",
+        "the solve: a listed miss (lcosc:model:spiral_resistance_crowding in signoff/pending), on",
+        "the safe side for a tank's Rp. Q by the solve takes the solve's own L, which lies 1 % to",
+        "5 % under the model's (section 3).",
     ]
     return lines
 

@@ -5,6 +5,7 @@
 #         [--sizes lcosc/vco/chosen.py]
 
 import argparse
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -22,6 +23,12 @@ CAPS       = "doc/cell_capacitance.csv"
 LOSS       = "doc/cell_loss.csv"
 LARGE      = "doc/varactor_large_signal.csv"
 BUDGET_UM2 = 80000.0    # spiral outline, of the core's 0.3 mm2
+# The tank's total inductance after the cover bench on the pre-layout view: with the tiling's
+# 2.05 nH the view oscillated at 2.4455 GHz at ff_cold, code 7, vtune_lo, 45.5 MHz above the
+# low ISM edge, and every band scales with 1 / sqrt(L). 2.19 nH moves that point to about
+# 2.366 GHz, 1.4 % below the edge (doc/band_tiling_attempts.rst, attempt 7). None keeps the
+# tiling's inductance.
+COVER_L_NH = 2.19
 MIRRORS    = ("tail_mirror_1x8", "tail_mirror_1x40")
 BIAS       = "varactor_bias_r1k5"
 PAIR_NX    = 8          # the tiling's pair
@@ -38,6 +45,12 @@ def chosen_tank():
                          large_signal=measured)[1]
 
 
+def sized_tank():
+    """(the tiling's tank, the tank at the inductance of the cover bench's re-size)."""
+    tiled = chosen_tank()
+    return tiled, (tiled if COVER_L_NH is None else dataclasses.replace(tiled, l_nh=COVER_L_NH))
+
+
 def main():
     parser = argparse.ArgumentParser(description="size the VCO core")
     parser.add_argument("--rst", default="doc/vco_sizing.rst")
@@ -47,8 +60,8 @@ def main():
     caps = sizing.read_table(CAPS)
     loss = design.read_loss(LOSS)
 
-    # tank of the tiling
-    tank = chosen_tank()
+    # tank of the tiling, at the inductance of the cover bench's re-size
+    tiled, tank = sized_tank()
     spiral_nh = tank.l_nh - sizing.lead_inductance_nh()
     choices = design.spiral_choices(spiral_nh, stack, BUDGET_UM2)
     best = design.best_spiral(choices)
@@ -64,7 +77,7 @@ def main():
     (low, low_corner), (high, high_corner) = design.tail_window(rp_least, rp_most)
 
     # mirror, reference and tail current
-    mirror, ibias = design.choose_mirror([SIZES[name] for name in MIRRORS], low)
+    mirror, ibias = design.choose_mirror([SIZES[name] for name in MIRRORS], low, high)
     tail = ibias * mirror.ratio
     gates = {SIZES[name].name: design.gate_charge_ns(SIZES[name], design.reference(low, SIZES[name].ratio))
              for name in MIRRORS}
@@ -86,7 +99,7 @@ def main():
     tail_side = design.cap_side_um(tail_pf)
     # ... written below
     write_sizes(args.sizes, best.spiral, mirror, ibias, tail_side, tank, cells, couple_um)
-    write_rst(args.rst, tank, spiral_nh, choices, best, rp, rp_least, rp_most, low, low_corner, high,
+    write_rst(args.rst, tiled, tank, spiral_nh, choices, best, rp, rp_least, rp_most, low, low_corner, high,
               high_corner, mirror, ibias, tail, gates, bias_ua, supply, worst, gain, nx_least, rout,
               tail_pf, tail_side, cells, devices, couple_um)
 
@@ -123,7 +136,7 @@ def write_sizes(path, spiral, mirror, ibias, tail_side, tank, cells, couple_um):
     print(f"vco_sizing: {path}")
 
 
-def write_rst(path, tank, spiral_nh, choices, best, rp, rp_least, rp_most, low, low_corner, high,
+def write_rst(path, tiled, tank, spiral_nh, choices, best, rp, rp_least, rp_most, low, low_corner, high,
               high_corner, mirror, ibias, tail, gates, bias_ua, supply, worst, gain, nx_least, rout,
               tail_pf, tail_side, cells, devices, couple_um):
     s = best.spiral
@@ -138,9 +151,15 @@ def write_rst(path, tank, spiral_nh, choices, best, rp, rp_least, rp_most, low, 
         "1 Tank",
         "======",
         "",
-        f"The band tiling (doc/band_tiling.rst) closes with a total inductance of {tank.l_nh:.2f} nH, "
+        f"The band tiling (doc/band_tiling.rst) closes with a total inductance of {tiled.l_nh:.2f} nH, "
         f"{tank.n_var} varactor devices a side at a coupling ratio of {tank.couple:g} and an LSB of "
-        f"{tank.lsb_units} {tank.unit} unit. The spiral takes {spiral_nh:.3f} nH of it, less the leads "
+        f"{tank.lsb_units} {tank.unit} unit. "
+        + ("" if tank.l_nh == tiled.l_nh else
+           f"The cover bench on the pre-layout view found that tank about 3 % high in frequency at "
+           f"ff_cold (doc/vco_cover.rst), so the inductance is raised to {tank.l_nh:.2f} nH "
+           f"(doc/band_tiling_attempts.rst, attempt 7); the tiling is not yet closed again with the "
+           f"cover bench's large-signal factors. ")
+        + f"The spiral takes {spiral_nh:.3f} nH of the total, less the leads "
         f"({sizing.LEAD_LENGTH_UM:g} um at a {sizing.LEAD_PITCH_UM:g} um pitch). The varactor is "
         f"{cells} array cells of {CELL_N} devices a side ({devices} in all), each with a coupling "
         f"cap_cmim of {couple_um:.3f} um.",
@@ -198,9 +217,10 @@ def write_rst(path, tank, spiral_nh, choices, best, rp, rp_least, rp_most, low, 
         "charge sets the start-up (the oscillation grows only once the tail current is there). "
         f"The time to charge the gate oxide (the kit's toxo of 2.24 nm) to {design.V_GATE:g} V is "
         + ", ".join(f"{ns:.1f} ns for {name}" for name, ns in gates.items())
-        + f" at the IBIAS that each asks. The mirror of the highest ratio that charges within "
-        f"{design.GATE_NS:g} ns is {mirror.name} (ratio {mirror.ratio}), so IBIAS is "
-        f"{ibias * 1e6:.0f} uA and the tail {tail * 1e3:.3f} mA. The least gain is {gain:.2f} at "
+        + f" at the IBIAS that gives the window's least tail current. The mirror of the highest "
+        f"ratio that charges within {design.GATE_NS:g} ns, with IBIAS raised where it needs to be "
+        f"and the tail still inside the window, is {mirror.name} (ratio {mirror.ratio}), so IBIAS "
+        f"is {ibias * 1e6:.0f} uA and the tail {tail * 1e3:.3f} mA. The least gain is {gain:.2f} at "
         f"{worst}. The supply current at 1.2 V "
         f"is the tail, IBIAS and the VB branch (at most {bias_ua:.0f} uA, ff_cold), "
         f"{supply:.3f} mA against the 5 mA row. The bank's pull-ups draw nothing at rest, because "

@@ -115,10 +115,9 @@ REFUSED = [
 ]
 
 
-@pytest.mark.parametrize("spiral, message", REFUSED)
-def test_geometry_that_does_not_fit_fails(tmp_path, spiral, message):
-    script = tmp_path / "refused.py"
-    script.write_text(
+def draw_script(path, spiral, name, after=""):
+    """A KLayout script that draws the spiral, then runs the lines of after."""
+    path.write_text(
         "import sys\n"
         "from pathlib import Path\n"
         "import klayout.db as db\n"
@@ -127,7 +126,13 @@ def test_geometry_that_does_not_fit_fails(tmp_path, spiral, message):
         "from lcosc.spiral.model import Spiral\n"
         "layout = db.Layout()\n"
         "layout.technology_name = 'sg13g2'\n"
-        f"draw(layout, {spiral}, 'refused')\n")
+        f"top = draw(layout, {spiral}, '{name}')\n" + after)
+    return path
+
+
+@pytest.mark.parametrize("spiral, message", REFUSED)
+def test_geometry_that_does_not_fit_fails(tmp_path, spiral, message):
+    script = draw_script(tmp_path / "refused.py", spiral, "refused")
     done = klayout(str(script))
     assert done.returncode != 0
     assert "LayoutError" in done.stdout + done.stderr and message in done.stdout + done.stderr
@@ -165,3 +170,29 @@ def test_spiral_declares_no_closed_ring(spirals, name):
     # the B ring is opened on purpose, so it is no guard ring
     rings = json.loads((spirals["_dir"] / f"{name}.rings.json").read_text())
     assert rings == {"cell": name, "rings": []}
+
+
+# ----------------------------------------------------------------------------
+# TopMetal2 space at the crossings, at the least space of 2 um
+# ----------------------------------------------------------------------------
+
+# Widths whose crossing bar, rounded to the grid, once came 2.4 nm inside TopMetal2's 2 um
+# (TM2.b) of the far via pad: 8 um and 12 um at a space of 2 um. 10 um and a space of 2.5 um
+# were clean before and after.
+CROSSING_SPACE = [
+    "Spiral('octagon', 2, 8.0, 2.0, 245.18, 'parallel')",
+    "Spiral('octagon', 4, 12.0, 2.0, 245.0, 'parallel')",
+    "Spiral('octagon', 2, 10.0, 2.0, 237.55, 'parallel')",
+    "Spiral('octagon', 2, 8.0, 2.5, 140.0, 'single')",
+]
+
+
+@pytest.mark.parametrize("spiral", CROSSING_SPACE)
+def test_crossing_keeps_topmetal2_space(tmp_path, spiral):
+    after = ("region = db.Region(top.begin_shapes_rec(layout.find_layer(134, 0))).merged()\n"
+             "close = region.space_check(2000)\n"
+             "print('pairs', close.count(), [str(e) for e in close.each()][:2])\n")
+    script = draw_script(tmp_path / "space.py", spiral, "space", after)
+    done = klayout(str(script))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "pairs 0 " in done.stdout, done.stdout

@@ -425,20 +425,29 @@ def test_model_against_the_solve_dc(stack, solved, name):
     assert model.resistance(spiral, stack, 0.0) == pytest.approx(figures["r_dc"], rel=0.03)
 
 
-# The Kuhn quadratic of crowding() runs far past its range on the 10 um parallel winding
-# of spiral_vco (f / f_crit 7.6): model 2.412 ohm against the solve's 2.028 ohm at 2.44 GHz,
-# 19 % high, on the safe side for the tank's Rp (lcosc:model:spiral_resistance_crowding)
-CROWDING_MISSES = {"spiral_vco"}
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
-    strict=True, reason="crowding past the quadratic's range "
-                        "(lcosc:model:spiral_resistance_crowding)")) if name in CROWDING_MISSES else name
-    for name in SIZES])
+@pytest.mark.parametrize("name", list(SIZES))
 def test_model_against_the_solve_ac(stack, solved, name):
     # 2.44 GHz within 10 %: the parallel cells against both branches coupled
     spiral, figures = solve_figures(solved, name)
     assert model.resistance(spiral, stack, 2.44e9) == pytest.approx(figures["r_ac"], rel=0.10)
+
+
+# The VCO's spiral of the first re-sizing (2 turns of 10 um at 2 um, inner 237.55 um), solved by
+# ``make spiral-resistance`` on 2026-12-25 while it was the cell spiral_vco (both metals, 12 x 6):
+# 1.46070 ohm at DC and 2.02792 ohm at 2.44 GHz. The Kuhn quadratic of crowding() runs there at
+# f / f_crit 7.6, far past its range, and the model gives 2.412 ohm, 19 % high; a listed miss
+# (lcosc:model:spiral_resistance_crowding), on the safe side for a tank's Rp.
+WIDE = Spiral("octagon", 2, 10.0, 2.0, 237.55, "parallel")
+
+
+def test_wide_parallel_winding_at_dc(stack):
+    assert model.resistance(WIDE, stack, 0.0) == pytest.approx(1.46070, rel=0.03)
+
+
+@pytest.mark.xfail(strict=True, reason="crowding past the quadratic's range "
+                                       "(lcosc:model:spiral_resistance_crowding)")
+def test_wide_parallel_winding_at_2g44(stack):
+    assert model.resistance(WIDE, stack, 2.44e9) == pytest.approx(2.02792, rel=0.10)
 
 
 def test_every_signed_off_cell_is_solved(solved):

@@ -108,7 +108,7 @@ def test_chosen_spiral_is_the_best_of_its_grid(stack):
     sys.path.insert(0, str(ROOT / "flow"))
     import vco_sizing
     from lcosc.vco.sizing import lead_inductance_nh
-    target = vco_sizing.chosen_tank().l_nh - lead_inductance_nh()
+    target = vco_sizing.sized_tank()[1].l_nh - lead_inductance_nh()
     choices = design.spiral_choices(target, stack, vco_sizing.BUDGET_UM2)
     best = design.best_spiral(choices)
     assert best.spiral == CHOSEN.spiral

@@ -433,6 +433,9 @@ SIZES = {
                                                  couple_w_um=33.0, res_l_um=40.0, res_bends=0),
     "varactor_array_vb_n16": BiasedVaractorArray("varactor_array_vb_n16", n_per_side=16,
                                                  couple_w_um=46.5, res_l_um=40.0, res_bends=0),
+    # the VCO's varactor cell (lcosc/vco/chosen.py), signed off here before the VCO uses it
+    "varactor_array_vb_n14": BiasedVaractorArray("varactor_array_vb_n14", n_per_side=14,
+                                                 couple_w_um=41.67, res_l_um=40.0, res_bends=0),
     "varactor_bias_r1k5":  VaractorBias("varactor_bias_r1k5", copies=8, pmos_w_um=40.0, pmos_ng=4,
                                         pmos_l_um=2.0, nmos_w_um=16.0, nmos_ng=2, nmos_l_um=2.0,
                                         npn_nx=4, res_w_um=2.0, top_l_um=28.0, bottom_l_um=20.0),

@@ -112,7 +112,11 @@ class Plan:
         step = up((math.sqrt(2) - 1) * self.width)
         self.bar_low = near((-self.pitch - step) / 2)
         self.bar_high = self.bar_low + step
-        self.stub = up(self.bar_high + self.width + self.space * math.sqrt(2) + 1)
+        # each pad clear of the other bar's diagonal edge: the first pad of the upper edge by
+        # the drawn space, the second of the lower edge by TopMetal2's least space (TM2.b),
+        # which the rounding of bar_low to the grid can otherwise take up to 4 nm from
+        self.stub = up(max(self.bar_high + self.width + self.space * math.sqrt(2) + 1,
+                           TOPMETAL2_MIN * math.sqrt(2) - self.space - self.bar_low + 1))
         self.reach = self.stub + self.width
 
         # LA and LB run in TopMetal1 from the inner turn, clear of bottom crossings

@@ -8,10 +8,10 @@ from ..spiral.model import Spiral
 from .cells import Mos, VcoSizes
 
 CHOSEN = VcoSizes(
-    spiral=Spiral('octagon', 2, 10.0, 2.0, 237.55, 'parallel'),
+    spiral=Spiral('octagon', 2, 8.0, 2.0, 245.18, 'parallel'),
     lead_um=60.0, lead_pitch_um=20.0,
     pair=SIZES["hbt_pair_nx8"],
-    mirror=SIZES['tail_mirror_1x8'], ibias_a=0.000251,
+    mirror=SIZES['tail_mirror_1x8'], ibias_a=0.00025,
     en_switch=Mos(4.0, 0.13), en_pull=Mos(1.0, 0.13),
     inverter_n=Mos(1.0, 0.13), inverter_p=Mos(2.0, 0.13),
     tail_cap_um=17.695, tail_caps=1,

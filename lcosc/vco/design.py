@@ -293,12 +293,18 @@ def gate_charge_ns(mirror, ibias_a):
     return EPS_OX / TOX_LV * area_m2 * V_GATE / ibias_a * 1e9
 
 
-def choose_mirror(mirrors, tail_a, limit_ns=GATE_NS):
+def choose_mirror(mirrors, tail_a, most_a=None, limit_ns=GATE_NS, step_a=1e-6):
     """The mirror of the highest ratio whose gates charge within limit_ns, with its IBIAS;
-    on equal ratios the first named."""
+    on equal ratios the first named. IBIAS is the least on its step that gives tail_a, raised
+    where the gates ask more to charge in time, as long as the tail stays at most most_a."""
     fits = []
     for mirror in mirrors:
-        ibias = reference(tail_a, mirror.ratio)
+        ibias = reference(tail_a, mirror.ratio, step_a)
+        if gate_charge_ns(mirror, ibias) > limit_ns and most_a is not None:
+            needed = gate_charge_ns(mirror, 1.0) / limit_ns
+            ibias = max(ibias, math.ceil(needed / step_a - 1e-9) * step_a)
+            if ibias * mirror.ratio > most_a:
+                continue
         if gate_charge_ns(mirror, ibias) <= limit_ns:
             fits.append((mirror, ibias))
     if not fits:

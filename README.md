@@ -33,11 +33,11 @@ The following spiral cells are built and signed off in `signoff/spirals.toml`. E
 | spiral_p3_shield | spiral_p3 over a patterned Metal1 ground shield tied to B |
 | spiral_sq3 | Square outline, 3 turns, TopMetal2 |
 | spiral_two_n3 | Two-port octagon (inductor2), 3 turns, TopMetal2 |
-| spiral_vco | The VCO's tank spiral as its sizing code chooses it: octagon, parallel branch, 2 turns of 10 um at 2 um, inner diameter 237.55 um |
+| spiral_vco | The VCO's tank spiral as its sizing code chooses it: octagon, parallel branch, 2 turns of 8 um at 2 um, inner diameter 245.18 um |
 
 Each spiral's extracted netlist is written by the project's own closed-form model (`lcosc/spiral`), because Magic cannot extract an inductor. It holds the kit device with the values of its geometry and the capacitance of the winding as plain elements, and `netlist/inductors.spice` holds the one model of inductor3 and inductor2 that every cell uses. The datasheet of the spirals is doc/spirals.rst.
 
-The VCO's schematic is generated (netlist/vco.spice: vco_core and vco_spiral, by lcosc/vco/netlist.py) from the sizes that its sizing code chooses (doc/vco_sizing.rst, lcosc/vco/chosen.py, both written by `flow/vco_sizing.py`). Its layout is not drawn yet. Each open part is a row of `signoff/pending`.
+The VCO's schematic is generated (netlist/vco.spice: vco_core and vco_spiral, by lcosc/vco/netlist.py) from the sizes that its sizing code chooses (doc/vco_sizing.rst, lcosc/vco/chosen.py, both written by `flow/vco_sizing.py`). Its layout is not drawn yet. Each open part is a row of `signoff/pending`. Until it is drawn, its benches run on the pre-layout view (`make prelayout`, build/prelayout/vco.spice, by lcosc/vco/prelayout.py): the schematic's hierarchy with the extracted netlist of each of its five primitives from the same run of signoff/primitives.toml in place of its schematic, the spiral's model netlist, and the floor plan's wiring estimate, 100 fF from each tank node to VSS, as capacitors named cwire_estimate_* in the view's top cell. The estimate is in no bench deck, because the same decks will run on the extracted layout, which holds the real wiring; a unit test fails if a deck holds one.
 
 ## 2 Use
 
@@ -57,7 +57,9 @@ The two commands below do all of the set-up, including the Python environment.
 `make spiral-datasheet` writes doc/spirals.rst from the last `signoff run signoff/spirals.toml` and keeps that run's values as the datasheet's test case.
 `make spiral-inductance` writes doc/spiral_inductance.rst (the model's L beside the partial-inductance sum over the drawn bars of the TopMetal2 path, at 3 um, 0.1 um and 0.001 um of metal, with and without leads, and for the kit's inductor3 geometry) and doc/spiral_inductance_grid.rst (the same over 2 to 4 turns, widths of 4 um to 12 um and inner diameters of 80 um to 180 um, both outlines). A unit test checks that both are current.
 `make spiral-check-solve` solves every spiral cell and a grid that spans the sizing code's search (2 to 4 turns, widths of 6 um to 12 um, spaces of 2 um and 3 um, inner diameters of 60 um to 260 um, both outlines and both schemes) with the project's filament solve at 0 Hz and 2.44 GHz (6 by 3 filaments a bar, both metals of a parallel spiral coupled), writes doc/spiral_inductance_solve.csv, and compares the model's L with it in doc/spiral_inductance_check.rst. It is run outside CI. `make spiral-check`, which CI runs, compares the model with the committed solve and fails on any point past 3 % that signoff/pending does not list, and on a listed pattern that no longer misses.
-`make spiral-resistance` writes doc/spiral_resistance.rst: the series resistance and L of every spiral cell at DC and 2.44 GHz by the project's filament solve (lcosc/spiral/solve.py: 12 by 6 filaments a bar, graded toward the faces, TopVia2 at 1.1 ohm a cut from the kit's ITF, the parallel cells also with their TopMetal1 shunt coupled), beside the model's Rs, a sweep of two cells at 1.22 and 4.88 GHz, and the paper's Table 1 geometry at 5, 6 and 7 turns (8 by 4 filaments, one check at 12 by 6). It also writes doc/spiral_solve.csv, which the model's tests, the spiral datasheet and doc/spiral_table2.rst read. It took 6.5 minutes on this machine (2026-12-25, two BLAS threads), and is run outside CI. The model's Rs lies within 1 % of it on the single cells and 7 % over it on spiral_p2 and spiral_p3 at 2.44 GHz, and 19 % over it on spiral_vco, whose 10 um parallel winding runs far past the range of the crowding term (a listed miss; doc/spirals.rst, section 4). The run of 2026-12-25 with spiral_vco took about 7 minutes.
+`make spiral-resistance` writes doc/spiral_resistance.rst: the series resistance and L of every spiral cell at DC and 2.44 GHz by the project's filament solve (lcosc/spiral/solve.py: 12 by 6 filaments a bar, graded toward the faces, TopVia2 at 1.1 ohm a cut from the kit's ITF, the parallel cells also with their TopMetal1 shunt coupled), beside the model's Rs, a sweep of two cells at 1.22 and 4.88 GHz, and the paper's Table 1 geometry at 5, 6 and 7 turns (8 by 4 filaments, one check at 12 by 6). It also writes doc/spiral_solve.csv, which the model's tests, the spiral datasheet and doc/spiral_table2.rst read. It took 6.5 minutes on this machine (2026-12-25, two BLAS threads), and is run outside CI. The model's Rs lies within 1 % of it on the single cells and about 7 % over it on the parallel cells at 2.44 GHz; on a 10 um parallel winding (the VCO's spiral of the first re-sizing) it lay 19 % over, where the crowding term runs far past its range (a listed miss; doc/spirals.rst, section 4). The run of 2026-12-25 with the 8 um spiral_vco took about 10 minutes beside other runs.
+`make prelayout` writes the VCO's pre-layout view (build/prelayout/vco.spice) from the extracted netlists of the last `signoff run signoff/primitives.toml`; `make prelayout-extract` draws and extracts the VCO's five primitives afresh (`signoff extract`) and writes the view from those, as the tail_half fault's build does. `make` and `make test` run it before the VCO's sign-off.
+`.venv/bin/python flow/settled_check.py --run build/signoff/vco/spec/cover/ff_hot --out doc/vco_settled_bases.csv` compares, at ff_hot, code 0 and vtune_lo, the cover bench's frequency from settled bases (.ic) with that of a 2 us transient whose bases sink on their own; the two must agree within 5 MHz. It takes about an hour on one core and is run outside CI. `.venv/bin/python flow/step_check.py --run build/signoff/vco/spec/cover/tt --out doc/vco_cover_step.csv` runs one point of the cover bench at its 5 ps step and at 2 ps, which must agree within 0.1 %.
 `make benchmark` reports the time of the spiral model over 1000 geometries. On 2026-12-25 on this 8-core machine, with the Rs that follows the drawn joints and the parallel cells' coupled branches, it gave 496 us a geometry for L, Rs, C and Q at 2.44 GHz (most of it the generator's plan and the shunt's via joints, worked out once a geometry and kept), 516 us for the same at three temperatures, and 1.12 ms for the extracted netlist text. Before that Rs it gave 3.9 us and 17.2 us.
 
 ### 2.1 A primitive at a size of your choosing
@@ -128,30 +130,32 @@ The following figures of the base-bias cells and the biased arrays come from the
 
 The collector current split of the pair is zero at every corner without mismatch. Its spread under mismatch (sigma of 13 % at Nx = 4 and 16 % at Nx = 8, tt) is recorded in a stretch row.
 
-The spiral figures below come from `signoff run signoff/spirals.toml` (2026-12-25, on the model with the TopMetal1 shunt in its L), differential across LA and LB at 2.44 GHz. The model's L is the current-sheet value less its bias against a sum over closed concentric turns, with a thickness term, the TopMetal1 shunt's share of the current in a parallel spiral and the fall of L with current crowding. Against the project's filament solve at 2.44 GHz it lies within 3 % (from -0.2 % to +2.0 %) on every 2- and 4-turn point of the cells and of a grid over the sizing code's search, and 3.9 % to 5.3 % high on the 3-turn cells, with 29 of the 109 grid points of 3 turns past 3 %, open items (doc/spiral_inductance_check.rst). Its Rs holds the plane-conductor skin factor, current crowding, the crossings, port leads and TopVia2 pads, and meets the filament solve within 1 % on the single cells and 7 % on the parallel ones (doc/spirals.rst, section 4). spiral_p2 misses its L row (0.899 nH against at least 0.9 nH), and spiral_p3 and spiral_p3_shield miss their Q rows at 125 C, open items.
+The spiral figures below come from `signoff run signoff/spirals.toml` (2026-12-25, on the model with the TopMetal1 shunt in its L), differential across LA and LB at 2.44 GHz. The model's L is the current-sheet value less its bias against a sum over closed concentric turns, with a thickness term, the TopMetal1 shunt's share of the current in a parallel spiral and the fall of L with current crowding. Against the project's filament solve at 2.44 GHz it lies within 3 % (from -0.2 % to +2.0 %) on every 2- and 4-turn point of the cells and of a grid over the sizing code's search, and 3.9 % to 5.3 % high on the 3-turn cells, with 29 of the 109 grid points of 3 turns past 3 %, open items (doc/spiral_inductance_check.rst). Its Rs holds the plane-conductor skin factor, current crowding, the crossings, port leads and TopVia2 pads, and meets the filament solve within 1 % on the single cells and 7 % on the parallel ones at 2.44 GHz (doc/spirals.rst, section 4); on a 10 um parallel winding it lay 19 % over, a listed miss. spiral_p2 misses its L row (0.899 nH against at least 0.9 nH), and spiral_p3 and spiral_p3_shield miss their Q rows at 125 C, open items.
 
 | Cell | L at tt | Q at tt | Least Q (125 C) | Self-resonance |
 |---|---|---|---|---|
 | spiral_n3, TopMetal2 | 2.295 nH | 8.52 | 6.65 | 62.8 GHz |
 | spiral_p3, parallel branch | 2.353 nH | 8.56 | 7.16 | 58.8 GHz |
 | spiral_p3_shield, parallel branch and shield | 2.409 nH | 9.02 | 7.45 | 14.7 GHz |
-| spiral_vco, the VCO's spiral | 2.016 nH | 11.34 | 10.20 | 56.2 GHz |
+| spiral_vco, the VCO's spiral | 2.154 nH | 11.41 | 9.69 | 60.1 GHz |
 
-spiral_vco's rows come from the tank: L within the tiling's 3 % band on 2.05 nH less the 43.9 pH of the tank leads (1.945 nH to 2.067 nH), and Q at least 9.25, the model's Q at 125 C on which the tank's Rp and the tail current were sized. The bench's Q (Im Z over Re Z of the extracted cell, driven across LA and LB) lies about 10 % above that figure, which takes the VCO paper's equation (1) with one end of the spiral grounded.
+spiral_vco's rows come from the tank: L within the tiling's 3 % band on the tank's 2.19 nH (raised from the tiling's 2.05 nH after the cover bench, section 4) less the 43.9 pH of the tank leads (2.080 nH to 2.212 nH), and Q at least 8.90, the model's Q at 125 C on which the tank's Rp and the tail current were sized. The bench's Q (Im Z over Re Z of the extracted cell, driven across LA and LB) lies about 10 % above that figure, which takes the VCO paper's equation (1) with one end of the spiral grounded.
 
-The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The chosen tank (L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit) has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts.
+The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The chosen tank (L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit) has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts, and two more on the cover bench: with this tank the pre-layout view missed 2.400 GHz at ff_cold by 45.5 MHz, and the VCO now takes 2.19 nH (attempt 7, section 4 below). The tiling table was not closed again with the cover bench's factors and still shows attempt 5, an open item (lcosc:tiling:cover_factors).
 
-The VCO's core figures below come from `signoff run signoff/vco.toml` (2026-12-25, with the spiral chosen on the model with the shunt and IBIAS of 251 uA) on the schematic (netlist/vco.spice), because the VCO has no layout yet. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes.
+The VCO's figures below come from `signoff run signoff/vco.toml` (2026-12-25: the tank re-sized on the cover bench to 2.19 nH, spiral_vco of 2 turns of 8 um, IBIAS 250 uA) on the pre-layout view (section 1), because the VCO has no layout yet. The cover bench (benches/vco_cover.py) runs, at each corner, the codes outward from the one whose AC band centre lies nearest 2.44 GHz, each at vtune_lo and vtune_hi, until the chain passes each ISM edge by one code; each point is a 22 ns transient at a 5 ps step with KLU after a kick sized to the tank, read over its last 20 periods, and at vtune_lo the bases and VB start from their settled values by .ic (lcosc/vco/bases.py, from the swing of a first 8 ns run). doc/vco_cover.rst gives every point beside its AC resonance. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each at 2 ps; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes.
 
-| Corner | Start-up (ns) | Least swing (Vpp) | Peak Vce (V) | Envelope ripple (%) | Supply current (mA) |
-|---|---|---|---|---|---|
-| tt | 10.9 | 1.093 | 0.890 | 0.002 | 2.652 |
-| ss_cold | 24.3 | 0.888 | 0.935 | 0.69 | 2.553 |
-| ss_hot | 15.4 | 0.811 | 0.800 | 0.021 | 2.680 |
-| ff_cold | 9.0 | 1.307 | 0.949 | 0.006 | 2.642 |
-| ff_hot | 10.2 | 1.139 | 0.827 | 0.001 | 2.768 |
+| Corner | Span (GHz) | Margin at 2.400 / 2.4835 GHz (MHz) | Least Kvco (MHz/V) | Start-up (ns) | Least swing (Vpp) | Peak Vce (V) | Supply current (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.3332 to 2.6240 | 66.8 / 140.5 | 72.0 | 13.0 | 0.941 | 0.866 | 2.803 |
+| ss_cold | 2.3172 to 2.6134 | 82.8 / 129.9 | 63.0 | 30.8 | 0.807 | 0.926 | 2.741 |
+| ss_hot | 2.3310 to 2.5930 | 69.0 / 109.5 | 129.3 | 18.9 | 0.659 | 0.786 | 2.786 |
+| ff_cold | 2.3648 to 2.6075 | 35.2 / 124.0 | 50.8 | 10.8 | 1.196 | 0.914 | 2.843 |
+| ff_hot | 2.3424 to 2.6438 | 57.6 / 160.3 | 93.7 | 12.0 | 0.909 | 0.769 | 2.882 |
 
-The rows ask at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA. The swing runs 30 % (ss_cold) to 81 % (ff_cold) above the sizing code's estimate for a fully switched pair, (4 / pi) I Rp at the least Rp (26 % to 79 % with the first spiral), most likely because the tail filter lets the pair draw current peaks above the tail current, and at tt, ff_cold and ff_hot it passes the 1.0 Vpp at which the pair's collector-base junctions open. In the run of the first spiral (7 um, IBIAS 262 uA), at tt and code 7 the peak Vce of 0.857 V over the last 10 ns lay within 4 % of the mean Vbe (0.630 V) plus the single-ended peak (0.264 V) of the same run. The bench starts the varactor bases and VB from the operating point. At mid window they are already settled: the junctions stay reverse biased on signal, and in a run of the same deck on the first spiral that also wrote the bases (`signoff sim`, code 7) their mean over each 3 ns stayed within 6 mV of VB (0.280 V at ss_hot, 0.272 V at ff_hot) from EN to the end. The bases sink on signal only near VTUNE = 0 V, which the cover bench will run. The fault tail_half (tests/faults/tail_half.patch, the tail mirror's output units at half width) drops the swing to 0.293 Vpp at ss_hot (0.266 Vpp with the first spiral), and the sign-off catches it.
+The rows ask a span past 2.400 GHz and 2.4835 GHz, at least 20 MHz/V, at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA; they stay open in signoff/pending until the VCO is drawn. The rule of architecture section 2.4.2, 1 % (about 24 MHz) at each ISM edge on this view before layout, holds at the five corners; the low edge at ff_cold is the closest, on the last code. With the tiling's tank of 2.05 nH the same bench missed 2.400 GHz at ff_cold by 45.5 MHz (doc/band_tiling_attempts.rst, attempts 6 and 7). The transients run 2.4 % to 3.0 % above the AC resonance of the same point at the chain ends.
+
+On the view the swing runs 5 % (ss_cold) to 47 % (ff_cold) above the sizing code's estimate for a fully switched pair, (4 / pi) I Rp at the least Rp (26 % to 79 % on the bare schematic), and at ff_cold it passes the 1.0 Vpp at which the pair's collector-base junctions open, with a peak Vce of 0.914 V against the 1.5 V row. The least swing, 0.659 Vpp at ss_hot, keeps 65 % over the 0.4 Vpp row, so the tail current of 2.000 mA stands. The settled bases that the cover bench sets by .ic were checked once against a 2 us transient whose bases sink on their own (ff_hot, code 0, vtune_lo, doc/vco_settled_bases.csv; see section 2). The fault tail_half (tests/faults/tail_half.patch: every second output unit of the tail mirror a dummy, in both generators; its build draws and extracts the VCO's primitives again and rebuilds the view) drops the swing to 0.267 Vpp at ss_hot and 0.392 Vpp at ss_cold on the view, and the sign-off catches it.
 
 ### 4.1 CI budget
 
@@ -198,12 +202,12 @@ The repository is organised as follows.
 
 | Path | Contents |
 |---|---|
-| lcosc/ | The library: kit names and layers, drawing helpers, primitives (parameters, netlists, layouts), VCO sizing, spiral model, layout rules, SPICE reader, hand calculations |
+| lcosc/ | The library: kit names and layers, drawing helpers, primitives (parameters, netlists, layouts), VCO sizing, the VCO's pre-layout view, cover-bench measurements (frequency, AC resonance, band tables and span, settled bases), spiral model, layout rules, SPICE reader, one ngspice run, hand calculations |
 | flow/ | Entry scripts for the netlists (venv Python) and the layouts (KLayout) |
 | netlist/ | Generated SPICE schematics, each naming its generator |
-| benches/ | ngspice decks run by signoff |
+| benches/ | ngspice decks run by signoff, and the cover bench's command (vco_cover.py) |
 | signoff/ | Configurations, locked limits and the list of open items |
 | tests/ | pytest, with tests/cases for inputs written here and tests/faults for the planted faults |
-| doc/ | Design review table, band tiling table and its attempts, capacitance table, large-signal table of the varactor, spiral model against the paper, spiral datasheet |
+| doc/ | Design review table, band tiling table and its attempts, capacitance table, large-signal table of the varactor, spiral model against the paper, spiral datasheet, the cover bench's figures and the two checks of its method run outside CI |
 
 GDS, waveforms and extraction output stay in build/ and are not committed.
