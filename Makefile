@@ -27,7 +27,7 @@ SZ_CELLS = $(shell python3 -c "import sys; sys.path.insert(0, '.'); from lcosc.p
 
 .PHONY: all venv netlist layout layout-primitives build prelayout prelayout-extract sizes sizes-rules geometry rules signoff-vco \
         signoff-primitives signoff-sizes \
-        signoff-primitives_crossings signoff-spirals spiral-datasheet spiral-inductance spiral-resistance spiral-check \
+        signoff-primitives_crossings signoff-spirals spiral-datasheet vco-cover-doc lc-check spiral-inductance spiral-resistance spiral-check \
         spiral-check-solve large-signal tiling table2 benchmark test unit \
         pending clean
 
@@ -139,6 +139,16 @@ table2: venv
 spiral-datasheet: venv
 	$(PY) flow/spiral_datasheet.py build/signoff/spirals doc/spirals.rst tests/cases/spiral_run
 
+# frequency against 1 / (2 pi sqrt(L C)) at tt, code 7, vtune_hi, C summed from the operating
+# point of the last VCO sign-off's pre-layout view (flow/lc_check.py); CI runs it
+lc-check: venv
+	$(PY) flow/lc_check.py --run build/signoff/vco/spec/cover/tt --out build/vco_lc_check.csv
+
+# the cover bench's figures from the last VCO sign-off, which its test case records
+vco-cover-doc: venv
+	$(PY) flow/vco_cover_doc.py build/signoff/vco/spec/cover doc/vco_cover.rst doc/vco_cover_points.csv \
+	    tests/cases/vco_cover_run
+
 # spiral L by the model against the partial-inductance sum, for the cells and over a grid
 spiral-inductance: venv
 	$(PY) flow/spiral_partial.py --rst doc/spiral_inductance.rst --grid doc/spiral_inductance_grid.rst
@@ -167,7 +177,7 @@ benchmark: venv
 test: venv
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory unit build geometry rules spiral-check signoff-primitives signoff-spirals sizes-rules signoff-sizes \
-	    prelayout signoff-vco pending; \
+	    prelayout signoff-vco lc-check pending; \
 	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"
 
 unit: venv

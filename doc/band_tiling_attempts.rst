@@ -149,8 +149,16 @@ The rule of architecture section 2.4.2 asks that the bench clear each ISM edge b
 
 The whole band moves with 1 / sqrt(L), and the bank and varactor keep their share of the tank,
 so the raise of L changes no band's width over its step. The high edge had about 4 % to spare at
-ss_hot, so it takes the shift. The tiling itself (sections 1 to 4) was not closed again with the
-cover bench's factors; that stays open (lcosc:tiling:cover_factors in signoff/pending).
+ss_hot, so it takes the shift. The tiling was closed again for attempt 7 with the cover bench's
+factor at each point, interpolated over the codes (doc/band_tiling.rst, section 6). At the
+nominal inductance it keeps the 1 % margin at every corner, the least being 61.7 MHz at the high
+edge at ss_hot. Over the 3 % band on L and Q from 8 to 15 it does not: the high edge keeps
+18.7 MHz at ss_cold and 4.7 MHz at ss_hot against 24.8 MHz, while the low edge keeps 42.5 MHz at
+ff_cold, so the whole span is about 1.6 MHz short of both margins at once and no L alone closes
+it. The tiling's nominal bands lie 1.6 % to 2 % under the cover bench's at the ss corners and at
+ff_cold, so most of the band on L is already spent by what the view adds to the estimate. This
+stays open (lcosc:tiling:cover_factors in signoff/pending); the search of sections 1 to 5 does
+not take the factors yet.
 The spiral of attempt 7 showed a fault of the spiral generator: at a space of 2 um and widths of
 8 um and 12 um, the crossing's bar, rounded to the grid, came 2.4 nm inside TopMetal2's 2 um
 (TM2.b) of the far via pad. The generator now keeps that pad clear by the kit's least space

@@ -486,11 +486,15 @@ doc/band_tiling_attempts.rst (section 5) names.
    * - F5 One factor per corner
      - A corner's mean factor misplaces the high edge by about 41 MHz against a 24 MHz margin.
      - Serious
-     - The cover bench measures the factor at each point (corner, code and VTUNE end) that sets
-       the span. The tiling (flow/tiling.py) does not take those factors yet; the tank was
-       re-sized on the cover bench's own figures instead (section 5 of
-       doc/band_tiling_attempts.rst). Open: lcosc:tiling:cover_factors in signoff/pending.
-     - doc/vco_cover.rst (the factor at each point).
+     - The cover bench measures the factor at each point (corner, code and VTUNE end), and the
+       tiling takes it for the VCO's tank, linear over the codes between measured points
+       (doc/band_tiling.rst, section 6). The tank was re-sized on the cover bench's figures
+       (doc/band_tiling_attempts.rst, section 5). Open: over the 3 % band on L the tiling misses
+       the 1 % margin at the high edge at ss_cold and ss_hot, and the search does not take the
+       factors yet (lcosc:tiling:cover_factors in signoff/pending).
+     - doc/vco_cover.rst (the factor at each point), tests/test_sizing.py (factors interpolated
+       and held, in both orders, by hand on the bands; garbled and missing tables fail),
+       tests/test_tiling_doc.py (the committed table is current).
    * - F6 No margin before layout
      - Re-sizing could stop 1 MHz inside an edge, with the drawn wiring, the crossings, the
        settled bases' tolerance and the mismatch samples still to come.

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -112,6 +113,8 @@ def main():
     parser.add_argument("--large-signal", default="doc/varactor_large_signal.csv",
                         help="table of flow/large_signal.py on the extracted biased array")
     parser.add_argument("--out", default="doc/band_tiling.rst")
+    parser.add_argument("--cover", default="doc/vco_cover_points.csv",
+                        help="the cover bench's points with their large-signal factors")
     args = parser.parse_args()
 
     data = sizing.read_table(args.table)
@@ -239,8 +242,47 @@ def main():
                      "yes" if all(r.closes for r in results) else "no"))
     table(lines, ("Band", "Best tank", "Worst width/step", "Low margin (MHz)", "High margin (MHz)",
                   "Closes"), rows)
+    lines += cover_section(data, measured, chosen, args.cover)
     Path(args.out).write_text("\n".join(lines).rstrip() + "\n")
     print(f"tiling: {args.out}; {tank_text(chosen)}")
+
+
+def cover_section(data, measured, chosen, cover_path):
+    """Section 6: the VCO's tank, at the inductance of the cover bench's re-size, with the
+    large-signal factor of each point that the cover bench measured, and the 1 % margin."""
+    factors = sizing.read_cover_factors(cover_path)
+    missing = [c for c in LOCKED if c not in factors]
+    if missing:
+        raise SystemExit(f"tiling: {cover_path}: no points at {', '.join(missing)}")
+    tank = chosen if sizing.COVER_L_NH is None else dataclasses.replace(chosen, l_nh=sizing.COVER_L_NH)
+    margin_low = 1000 * sizing.EDGE_MARGIN * sizing.ISM_LOW_GHZ
+    margin_high = 1000 * sizing.EDGE_MARGIN * sizing.ISM_HIGH_GHZ
+    lines = ["6 The VCO's tank with the cover bench's factors", "=" * 47, "",
+             "The cover bench on the pre-layout view (doc/vco_cover.rst) runs each point above its",
+             "small-signal resonance. Here the VCO's tank, at the inductance of the cover bench's",
+             f"re-size ({tank_text(tank)}), takes at each point the factor that the bench measured",
+             f"({cover_path}), linear over the codes between measured points and held at the",
+             "nearest measured code beyond them, and must keep a margin of "
+             f"{100 * sizing.EDGE_MARGIN:g} % at each ISM edge",
+             f"({margin_low:.1f} MHz and {margin_high:.1f} MHz), worst over the inductance band and Q range.",
+             ""]
+    results = sizing.evaluate(tank, data, LOCKED, L_BAND, Q_RANGE, measured, factors)
+    rows = []
+    for c, ratio, low, high, lm, hm, ok in summary_rows(results):
+        margin_ok = ok and lm >= margin_low and hm >= margin_high
+        rows.append((c, f"{ratio:.3f}", f"{low:.4f}", f"{high:.4f}", f"{lm:.1f}", f"{hm:.1f}",
+                     "yes" if margin_ok else "no"))
+    table(lines, ("Corner", "Worst width/step", "Span low (GHz)", "Span high (GHz)",
+                  "Low margin (MHz)", "High margin (MHz)", "Closes with the margin"), rows)
+    nominal = sizing.evaluate(tank, data, LOCKED, 0.0, (1e9,), measured, factors)
+    rows = [(c, f"{ratio:.3f}", f"{low:.4f}", f"{high:.4f}", f"{lm:.1f}", f"{hm:.1f}",
+             "yes" if ok and lm >= margin_low and hm >= margin_high else "no")
+            for c, ratio, low, high, lm, hm, ok in summary_rows(nominal)]
+    lines += ["At the nominal inductance and no series loss, beside the cover bench's own spans",
+              "(doc/vco_cover.rst), the same tank gives the following.", ""]
+    table(lines, ("Corner", "Worst width/step", "Span low (GHz)", "Span high (GHz)",
+                  "Low margin (MHz)", "High margin (MHz)", "Closes with the margin"), rows)
+    return lines
 
 
 if __name__ == "__main__":

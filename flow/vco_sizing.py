@@ -23,12 +23,6 @@ CAPS       = "doc/cell_capacitance.csv"
 LOSS       = "doc/cell_loss.csv"
 LARGE      = "doc/varactor_large_signal.csv"
 BUDGET_UM2 = 80000.0    # spiral outline, of the core's 0.3 mm2
-# The tank's total inductance after the cover bench on the pre-layout view: with the tiling's
-# 2.05 nH the view oscillated at 2.4455 GHz at ff_cold, code 7, vtune_lo, 45.5 MHz above the
-# low ISM edge, and every band scales with 1 / sqrt(L). 2.19 nH moves that point to about
-# 2.366 GHz, 1.4 % below the edge (doc/band_tiling_attempts.rst, attempt 7). None keeps the
-# tiling's inductance.
-COVER_L_NH = 2.19
 MIRRORS    = ("tail_mirror_1x8", "tail_mirror_1x40")
 BIAS       = "varactor_bias_r1k5"
 PAIR_NX    = 8          # the tiling's pair
@@ -48,7 +42,7 @@ def chosen_tank():
 def sized_tank():
     """(the tiling's tank, the tank at the inductance of the cover bench's re-size)."""
     tiled = chosen_tank()
-    return tiled, (tiled if COVER_L_NH is None else dataclasses.replace(tiled, l_nh=COVER_L_NH))
+    return tiled, (tiled if sizing.COVER_L_NH is None else dataclasses.replace(tiled, l_nh=sizing.COVER_L_NH))
 
 
 def main():

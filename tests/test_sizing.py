@@ -218,3 +218,69 @@ def test_leads_grow_with_pitch_and_length():
 def test_leads_nonsense_fails(length, pitch):
     with pytest.raises(ValueError):
         sizing.lead_inductance_nh(length, pitch, 8, 3)
+
+
+# ----------------------------------------------------------------------------
+# The cover bench's large-signal factors in the tiling
+# ----------------------------------------------------------------------------
+
+def test_point_factors_interpolate_and_hold():
+    # measured at codes 2 and 5 at vtune_lo, 3 at vtune_hi
+    points = [(2, "lo", 0.02), (5, "lo", 0.035), (3, "hi", 0.025)]
+    factors = sizing.point_factors(points)
+    assert factors[0, "lo"] == factors[1, "lo"] == factors[2, "lo"] == 0.02
+    assert factors[3, "lo"] == pytest.approx(0.025)
+    assert factors[4, "lo"] == pytest.approx(0.030)
+    assert factors[7, "lo"] == 0.035
+    assert all(factors[code, "hi"] == 0.025 for code in range(sizing.CODES))
+    # the same points in the other order give the same factors
+    assert sizing.point_factors(list(reversed(points))) == factors
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(2, "lo", 0.02)], "no point at vtune_hi"),
+    ([(2, "lo", 0.02), (2, "lo", 0.03), (2, "hi", 0.02)], "measured twice"),
+    ([(8, "lo", 0.02), (2, "hi", 0.02)], "outside 0 to 7"),
+    ([(2, "mid", 0.02), (2, "hi", 0.02)], "neither lo nor hi"),
+    ([(2, "lo", float("nan")), (2, "hi", 0.02)], "not a number"),
+])
+def test_bad_points_fail(points, message):
+    with pytest.raises(ValueError, match=message):
+        sizing.point_factors(points)
+
+
+def test_factor_raises_each_band_end_by_hand():
+    tank = sizing.Tank(2.0, 120, "c200", 1)
+    values = {"pair": 40.0, "con": 200.0, "coff": 40.0, "mim": 1.0, "junction_lo": 20.0,
+              "junction_hi": 18.0, "junction_tt": 19.0}
+    plain = sizing.bands(tank, values)
+    factors = {(code, end): 0.01 * (code + 1) + (0.005 if end == "hi" else 0.0)
+               for code in range(sizing.CODES) for end in ("lo", "hi")}
+    raised = sizing.bands(tank, values, factors=factors)
+    for code in range(sizing.CODES):
+        assert raised[code][0] == pytest.approx(plain[code][0] * (1 + 0.01 * (code + 1)))
+        assert raised[code][1] == pytest.approx(plain[code][1] * (1 + 0.01 * (code + 1) + 0.005))
+
+
+def test_committed_cover_factors_read():
+    factors = sizing.read_cover_factors(ROOT / "doc" / "vco_cover_points.csv")
+    assert set(factors) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    assert all(0.0 < f < 0.05 for corner in factors.values() for f in corner.values())
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner,code,end\ntt,1,lo\n", "header"),
+    ("corner,code,end,factor_pct\ntt,x,lo,2.5\n", "not a number"),
+    ("corner,code,end,factor_pct\ntt,1,lo,2.5\n", "no point at vtune_hi"),
+    ("corner,code,end,factor_pct\n", "no point"),
+])
+def test_bad_cover_tables_fail(tmp_path, text, message):
+    path = tmp_path / "points.csv"
+    path.write_text(text)
+    with pytest.raises(sizing.TableError, match=message):
+        sizing.read_cover_factors(path)
+
+
+def test_missing_cover_table_fails(tmp_path):
+    with pytest.raises(sizing.TableError, match="no cover point table"):
+        sizing.read_cover_factors(tmp_path / "nokit.csv")

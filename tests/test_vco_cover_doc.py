@@ -57,3 +57,7 @@ def test_garbled_point_table_fails(tmp_path, text, message):
 def test_factor_by_hand():
     # 2.46 GHz over an AC resonance of 2.40 GHz: 2.5 % above it
     assert vco_cover_doc.factor_pct({"f_ghz": 2.46, "ac_ghz": 2.40}) == pytest.approx(2.5)
+
+
+def test_committed_point_table_follows_the_recorded_run():
+    assert vco_cover_doc.points_table(RUN) == (ROOT / "doc" / "vco_cover_points.csv").read_text()

@@ -72,3 +72,16 @@ def test_missing_table_fails(tmp_path):
 def test_missing_figure_fails():
     with pytest.raises(TableError, match="no number f_2ps_ghz"):
         number({"f_5ps_ghz": "2.4"}, "f_2ps_ghz")
+
+
+def test_lc_check_agrees_within_its_limit():
+    values = read_quantities(ROOT / "doc" / "vco_lc_check.csv")
+    f_lc, f_tran, f_ac = (number(values, n) for n in ("f_lc_ghz", "f_tran_ghz", "f_ac_ghz"))
+    assert 100 * (f_tran / f_lc - 1) == pytest.approx(number(values, "tran_over_lc_pct"), abs=0.01)
+    assert 100 * (f_ac / f_lc - 1) == pytest.approx(number(values, "ac_over_lc_pct"), abs=0.01)
+    # the differential capacitance is half of one side's, and gives the LC frequency
+    assert number(values, "c_diff_ff") == pytest.approx(number(values, "c_side_ff") / 2, abs=0.01)
+    from lcosc.vco.lc import frequency_ghz
+    assert frequency_ghz(number(values, "l_nh") * 1e-9, number(values, "c_diff_ff") * 1e-15) \
+        == pytest.approx(f_lc, rel=1e-4)
+    assert number(values, "limit_pct") == 5 and values["agree"] == "yes"

@@ -5,6 +5,7 @@
 import csv
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import kit
 from ..primitives.params import SIZES
@@ -16,6 +17,12 @@ from ..primitives.params import SIZES
 ISM_LOW_GHZ   = 2.400
 ISM_HIGH_GHZ  = 2.4835
 CENTRE_GHZ    = 2.44175
+# The tank's total inductance after the cover bench on the pre-layout view: with the tiling's
+# 2.05 nH the view oscillated at 2.4455 GHz at ff_cold, code 7, vtune_lo, 45.5 MHz above the
+# low ISM edge, and every band scales with 1 / sqrt(L). 2.19 nH moved that point to 2.3648 GHz,
+# 1.47 % below the edge (doc/band_tiling_attempts.rst, attempt 7). None keeps the tiling's.
+COVER_L_NH    = 2.19
+EDGE_MARGIN   = 0.01      # least margin at each ISM edge before layout, of the edge
 MIN_TILE      = 1.1      # band width over the step to the next code
 CODES         = 8
 CELL          = SIZES["varactor_array_vb_n16"]   # the varactor cell whose C the table holds
@@ -191,13 +198,53 @@ def frequency_ghz(l_nh, c_ff):
     return 1e-9 / (2 * math.pi * (l_nh * 1e-9 * c_ff * 1e-15) ** 0.5)
 
 
-def bands(tank, values, l_scale=1.0):
-    """(f at vtune_lo, f at vtune_hi) for codes 0 to 7, GHz."""
+def bands(tank, values, l_scale=1.0, factors=None):
+    """(f at vtune_lo, f at vtune_hi) for codes 0 to 7, GHz. factors maps (code, "lo" or
+    "hi") to the large-signal factor of that point (transient over AC resonance, less 1),
+    which raises the small-signal frequency; None leaves it small-signal."""
     result = []
     for code in range(CODES):
-        low = frequency_ghz(tank.l_nh * l_scale, tank.capacitance_ff(values, code, False))
-        high = frequency_ghz(tank.l_nh * l_scale, tank.capacitance_ff(values, code, True))
-        result.append((low, high))
+        ends = []
+        for end, high in (("lo", False), ("hi", True)):
+            f = frequency_ghz(tank.l_nh * l_scale, tank.capacitance_ff(values, code, high))
+            ends.append(f * (1 + factors[code, end]) if factors is not None else f)
+        result.append(tuple(ends))
+    return result
+
+
+def point_factors(points):
+    """{(code, end): factor} for every code 0 to 7 from the measured points of one corner,
+    each a (code, end, factor): linear between the nearest measured codes of the same VTUNE
+    end, and held at the nearest measured code beyond them. A corner needs at least one
+    point at each end, and a point measured twice fails."""
+    measured = {"lo": {}, "hi": {}}
+    for code, end, factor in points:
+        if end not in measured:
+            raise ValueError(f"VTUNE end {end!r} is neither lo nor hi")
+        if not (isinstance(code, int) and 0 <= code < CODES):
+            raise ValueError(f"code {code!r} outside 0 to {CODES - 1}")
+        if not math.isfinite(factor):
+            raise ValueError(f"factor {factor!r} at code {code}, {end} is not a number")
+        if code in measured[end]:
+            raise ValueError(f"code {code} at vtune_{end} measured twice")
+        measured[end][code] = factor
+    result = {}
+    for end, known in measured.items():
+        if not known:
+            raise ValueError(f"no point at vtune_{end}")
+        codes = sorted(known)
+        for code in range(CODES):
+            below = [c for c in codes if c <= code]
+            above = [c for c in codes if c >= code]
+            if not below:
+                result[code, end] = known[above[0]]
+            elif not above:
+                result[code, end] = known[below[-1]]
+            elif below[-1] == above[0]:
+                result[code, end] = known[code]
+            else:
+                a, b = below[-1], above[0]
+                result[code, end] = known[a] + (known[b] - known[a]) * (code - a) / (b - a)
     return result
 
 
@@ -278,13 +325,44 @@ def l_scales(l_band, q_range):
             (1 + l_band) / (1 - 1 / q_low ** 2)]
 
 
-def evaluate(tank, table, corners, l_band=0.0, q_range=(1e9,), large_signal=None):
-    """Every corner at the two frequency ends and the middle of the L and Q ranges."""
+def read_cover_factors(path):
+    """{corner: point_factors} from the cover bench's point table (doc/vco_cover_points.csv:
+    corner, code, end, factor_pct, ...); a missing column or file, an unparsed figure or a
+    corner without both ends fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no cover point table")
+    with path.open(newline="") as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        needed = {"corner", "code", "end", "factor_pct"}
+        if rows.fieldnames is None or not needed <= set(rows.fieldnames):
+            raise TableError(f"{path}: the header must hold {', '.join(sorted(needed))}")
+        points = {}
+        for number, row in enumerate(rows, 2):
+            try:
+                point = (int(row["code"]), row["end"], float(row["factor_pct"]) / 100)
+            except (TypeError, ValueError):
+                raise TableError(f"{path}:{number}: not a number in {row}") from None
+            points.setdefault(row["corner"], []).append(point)
+    if not points:
+        raise TableError(f"{path}: no point")
+    factors = {}
+    for corner, measured in points.items():
+        try:
+            factors[corner] = point_factors(measured)
+        except ValueError as error:
+            raise TableError(f"{path}: {corner}: {error}") from None
+    return factors
+
+
+def evaluate(tank, table, corners, l_band=0.0, q_range=(1e9,), large_signal=None, factors=None):
+    """Every corner at the two frequency ends and the middle of the L and Q ranges; factors
+    maps a corner to its point_factors, for the large-signal frequency."""
     results = []
     for corner in corners:
         values = corner_values(table, corner, tank.unit, large_signal=large_signal)
         for l_scale in l_scales(l_band, q_range):
-            band_list = bands(tank, values, l_scale)
+            band_list = bands(tank, values, l_scale, None if factors is None else factors[corner])
             results.append(CornerResult(corner, l_scale, band_list, tile_ratios(band_list),
                                         span_ghz(band_list)))
     return results

@@ -58,6 +58,8 @@ The two commands below do all of the set-up, including the Python environment.
 `make spiral-inductance` writes doc/spiral_inductance.rst (the model's L beside the partial-inductance sum over the drawn bars of the TopMetal2 path, at 3 um, 0.1 um and 0.001 um of metal, with and without leads, and for the kit's inductor3 geometry) and doc/spiral_inductance_grid.rst (the same over 2 to 4 turns, widths of 4 um to 12 um and inner diameters of 80 um to 180 um, both outlines). A unit test checks that both are current.
 `make spiral-check-solve` solves every spiral cell and a grid that spans the sizing code's search (2 to 4 turns, widths of 6 um to 12 um, spaces of 2 um and 3 um, inner diameters of 60 um to 260 um, both outlines and both schemes) with the project's filament solve at 0 Hz and 2.44 GHz (6 by 3 filaments a bar, both metals of a parallel spiral coupled), writes doc/spiral_inductance_solve.csv, and compares the model's L with it in doc/spiral_inductance_check.rst. It is run outside CI. `make spiral-check`, which CI runs, compares the model with the committed solve and fails on any point past 3 % that signoff/pending does not list, and on a listed pattern that no longer misses.
 `make spiral-resistance` writes doc/spiral_resistance.rst: the series resistance and L of every spiral cell at DC and 2.44 GHz by the project's filament solve (lcosc/spiral/solve.py: 12 by 6 filaments a bar, graded toward the faces, TopVia2 at 1.1 ohm a cut from the kit's ITF, the parallel cells also with their TopMetal1 shunt coupled), beside the model's Rs, a sweep of two cells at 1.22 and 4.88 GHz, and the paper's Table 1 geometry at 5, 6 and 7 turns (8 by 4 filaments, one check at 12 by 6). It also writes doc/spiral_solve.csv, which the model's tests, the spiral datasheet and doc/spiral_table2.rst read. It took 6.5 minutes on this machine (2026-12-25, two BLAS threads), and is run outside CI. The model's Rs lies within 1 % of it on the single cells and about 7 % over it on the parallel cells at 2.44 GHz; on a 10 um parallel winding (the VCO's spiral of the first re-sizing) it lay 19 % over, where the crowding term runs far past its range (a listed miss; doc/spirals.rst, section 4). The run of 2026-12-25 with the 8 um spiral_vco took about 10 minutes beside other runs.
+`make vco-cover-doc` writes doc/vco_cover.rst and doc/vco_cover_points.csv from the cover bench of the last `signoff run signoff/vco.toml`, and keeps that run's band and point tables as their test case; `flow/tiling.py` reads the point table for the large-signal factors.
+`make lc-check`, which CI runs after the VCO's sign-off, sets the oscillator's frequency at tt, code 7, vtune_hi beside 1 / (2 pi sqrt(L C)): L the spiral's and the leads' from the model, and C one tank node's capacitance summed part by part (lcosc/vco/lc.py) from the operating point of the pre-layout view (the varactor and pair junctions as VBIC reports them, with the device's fixed overlap capacitances from the kit's model, the MIM values) and the extracted wiring. They must agree within 5 %. In the committed run (doc/vco_lc_check.csv, 2026-12-25) C is 2229 fF across the tank and L 2.190 nH, so the LC figure is 2.2779 GHz; the transient runs 1.84 % above it and the AC resonance 0.78 % below it.
 `make prelayout` writes the VCO's pre-layout view (build/prelayout/vco.spice) from the extracted netlists of the last `signoff run signoff/primitives.toml`; `make prelayout-extract` draws and extracts the VCO's five primitives afresh (`signoff extract`) and writes the view from those, as the tail_half fault's build does. `make` and `make test` run it before the VCO's sign-off.
 `.venv/bin/python flow/settled_check.py --run build/signoff/vco/spec/cover/ff_hot --out doc/vco_settled_bases.csv` compares, at ff_hot, code 0 and vtune_lo, the cover bench's frequency from settled bases (.ic) with that of a 2 us transient whose bases sink on their own; the two must agree within 5 MHz. It takes about an hour on one core and is run outside CI. `.venv/bin/python flow/step_check.py --run build/signoff/vco/spec/cover/tt --out doc/vco_cover_step.csv` runs one point of the cover bench at its 5 ps step and at 2 ps, which must agree within 0.1 %.
 `make benchmark` reports the time of the spiral model over 1000 geometries. On 2026-12-25 on this 8-core machine, with the Rs that follows the drawn joints and the parallel cells' coupled branches, it gave 496 us a geometry for L, Rs, C and Q at 2.44 GHz (most of it the generator's plan and the shunt's via joints, worked out once a geometry and kept), 516 us for the same at three temperatures, and 1.12 ms for the extracted netlist text. Before that Rs it gave 3.9 us and 17.2 us.
@@ -141,7 +143,7 @@ The spiral figures below come from `signoff run signoff/spirals.toml` (2026-12-2
 
 spiral_vco's rows come from the tank: L within the tiling's 3 % band on the tank's 2.19 nH (raised from the tiling's 2.05 nH after the cover bench, section 4) less the 43.9 pH of the tank leads (2.080 nH to 2.212 nH), and Q at least 8.90, the model's Q at 125 C on which the tank's Rp and the tail current were sized. The bench's Q (Im Z over Re Z of the extracted cell, driven across LA and LB) lies about 10 % above that figure, which takes the VCO paper's equation (1) with one end of the spiral grounded.
 
-The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The chosen tank (L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit) has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts, and two more on the cover bench: with this tank the pre-layout view missed 2.400 GHz at ff_cold by 45.5 MHz, and the VCO now takes 2.19 nH (attempt 7, section 4 below). The tiling table was not closed again with the cover bench's factors and still shows attempt 5, an open item (lcosc:tiling:cover_factors).
+The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The chosen tank (L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit) has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts, and two more on the cover bench: with this tank the pre-layout view missed 2.400 GHz at ff_cold by 45.5 MHz, and the VCO now takes 2.19 nH (attempt 7, section 4 below). Section 6 of doc/band_tiling.rst takes the VCO's tank with the cover bench's factor at each point: at the nominal L it keeps the 1 % margin at every corner, but over the 3 % band on L and Q from 8 to 15 the high edge keeps only 18.7 MHz (ss_cold) and 4.7 MHz (ss_hot) against 24.8 MHz, an open item (lcosc:tiling:cover_factors); the search itself does not take the factors yet.
 
 The VCO's figures below come from `signoff run signoff/vco.toml` (2026-12-25: the tank re-sized on the cover bench to 2.19 nH, spiral_vco of 2 turns of 8 um, IBIAS 250 uA) on the pre-layout view (section 1), because the VCO has no layout yet. The cover bench (benches/vco_cover.py) runs, at each corner, the codes outward from the one whose AC band centre lies nearest 2.44 GHz, each at vtune_lo and vtune_hi, until the chain passes each ISM edge by one code; each point is a 22 ns transient at a 5 ps step with KLU after a kick sized to the tank, read over its last 20 periods, and at vtune_lo the bases and VB start from their settled values by .ic (lcosc/vco/bases.py, from the swing of a first 8 ns run). doc/vco_cover.rst gives every point beside its AC resonance. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each at 2 ps; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes.
 
