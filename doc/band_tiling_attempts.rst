@@ -117,9 +117,10 @@ No large-signal run was made at the hot crossings, which take the small-signal c
 The tiling is a small-signal estimate on the extracted cells. The cover bench
 (benches/vco_cover.py) runs the oscillator itself on the pre-layout view: the schematic's
 hierarchy with the extracted netlists of the five primitives, the spiral's model netlist and
-100 fF of wiring estimate on each tank node (doc/vco_cover.rst). Two attempts were made on it.
+100 fF of wiring estimate on each tank node (doc/vco_cover.rst). Three attempts were made on it.
 The rule of architecture section 2.4.2 asks that the bench clear each ISM edge by at least 1 %
-(about 24 MHz) at the five locked corners before the layout of vco_core is started.
+(about 24 MHz) at the five locked corners before the layout of vco_core is started, and that the
+tiling close with the bench's factors, the 3 % band on L and the same margin.
 
 .. list-table::
    :header-rows: 1
@@ -138,27 +139,45 @@ The rule of architecture section 2.4.2 asks that the bench clear each ISM edge b
        transients run 2.3 % to 2.7 % above their AC resonance. ss_cold passes 2.400 GHz by only
        4.0 MHz at code 4 (a higher code was not run). The other corners pass both edges.
    * - 7
-     - The total inductance raised from 2.05 nH to 2.19 nH (COVER_L_NH in flow/vco_sizing.py),
-       so that every band moves down by about 3.3 %: the sizing code's spiral of 2 turns of 8 um
-       at 2 um, inner 245.18 um (2.146 nH by the model, Q 8.90 at 125 C), IBIAS 250 uA
-     - ``signoff run signoff/vco.toml`` (doc/vco_cover.rst)
+     - The total inductance raised from 2.05 nH to 2.19 nH, so that every band moves down by
+       about 3.3 %: the sizing code's spiral of 2 turns of 8 um at 2 um, inner 245.18 um
+       (2.146 nH by the model, Q 8.90 at 125 C), IBIAS 250 uA
+     - ``signoff run signoff/vco.toml`` of 2026-12-25 (the cover bench's tables of that run made
+       the first doc/vco_cover_points.csv)
      - Both edges are cleared by at least 1 % at the five corners (doc/vco_cover.rst). The low
        edge is closest at ff_cold, code 7 at vtune_lo, 2.3648 GHz (35.2 MHz, 1.47 %), the last
        code; the high edge at ss_hot, code 0 at vtune_hi, 2.5930 GHz (109.5 MHz). The
        transients run 2.4 % to 3.0 % above their AC resonance at the chain ends.
+   * - 8
+     - The tank that the tiling chooses with the cover bench's factors of attempt 7, the 1 %
+       margin and whole cells: 112 varactor devices a side (8 cells), 2.34 nH, the spiral of
+       2 turns of 8 um at 2 um, inner 259.12 um, in an outline of 90000 um2
+     - ``signoff run signoff/vco.toml`` (doc/vco_cover.rst)
+     - Both edges are cleared by at least 1 % at the five corners (doc/vco_cover.rst): the low
+       edge is closest at ff_cold, code 7 at vtune_lo, 2.3746 GHz (25.4 MHz, 1.06 %), the last
+       code; the high edge at ss_cold, 2.5836 GHz (100.1 MHz). The tiling closed again with the
+       factors measured on this tank keeps 32.6 MHz at the low edge (ff_cold) and 41.8 MHz at
+       the high edge (ss_hot) over the 3 % band on L, and a width/step of 1.142 at worst
+       (ff_hot) (doc/band_tiling.rst, section 6).
 
 The whole band moves with 1 / sqrt(L), and the bank and varactor keep their share of the tank,
 so the raise of L changes no band's width over its step. The high edge had about 4 % to spare at
-ss_hot, so it takes the shift. The tiling was closed again for attempt 7 with the cover bench's
-factor at each point, interpolated over the codes (doc/band_tiling.rst, section 6). At the
-nominal inductance it keeps the 1 % margin at every corner, the least being 61.7 MHz at the high
-edge at ss_hot. Over the 3 % band on L and Q from 8 to 15 it does not: the high edge keeps
-18.7 MHz at ss_cold and 4.7 MHz at ss_hot against 24.8 MHz, while the low edge keeps 42.5 MHz at
-ff_cold, so the whole span is about 1.6 MHz short of both margins at once and no L alone closes
-it. The tiling's nominal bands lie 1.6 % to 2 % under the cover bench's at the ss corners and at
-ff_cold, so most of the band on L is already spent by what the view adds to the estimate. This
-stays open (lcosc:tiling:cover_factors in signoff/pending); the search of sections 1 to 5 does
-not take the factors yet.
+ss_hot, so it takes the shift. The tiling was then closed again for attempt 7 with the cover
+bench's factor at each point, interpolated over the codes. At the nominal inductance it kept the
+1 % margin at every corner, but over the 3 % band on L and Q from 8 to 15 it did not: the high
+edge kept 18.7 MHz at ss_cold and 4.7 MHz at ss_hot against 24.8 MHz, while the low edge kept
+42.5 MHz at ff_cold, so the span was about 1.6 MHz short of both margins at once and no L alone
+could close it with 126 devices a side.
+
+Attempt 8 lets the tiling's search choose the tank with those factors, the 1 % margin and whole
+varactor cells of 14 devices (doc/band_tiling.rst, section 6): fewer varactor devices leave the
+bank a larger share of the tank, so the eight bands together reach further, while each band stays
+over 1.1 of its step. The search's best is 112 devices a side (8 cells) at 2.34 nH, which keeps
+34.0 MHz at the low edge (ff_cold) and 41.5 MHz at the high edge (ss_hot) over the band on L and
+Q, and width/step of 1.171 at worst (ff_hot). 126 devices at their best L (2.16 nH) keep only
+21.9 MHz at the high edge, and 140 devices 10.2 MHz at the low edge. The spiral for 2.296 nH
+needs an outline of 90000 um2 (2 turns of 8 um at 2 um, inner 259.12 um, Q 8.91 at 125 C); at
+80000 um2 only 6 um traces reach it, with Q 7.21.
 The spiral of attempt 7 showed a fault of the spiral generator: at a space of 2 um and widths of
 8 um and 12 um, the crossing's bar, rounded to the grid, came 2.4 nm inside TopMetal2's 2 um
 (TM2.b) of the far via pad. The generator now keeps that pad clear by the kit's least space

@@ -427,8 +427,8 @@ is covered now and is listed in the following table. Figures are from the projec
        against the filament solve at 2.44 GHz on every cell and over a grid that spans the sizing
        code's search, and the sizing code refuses a spiral outside that grid and leaves out
        3 turns. The VCO's spiral was chosen again on the corrected model (2 turns, 10 um, inner
-       237.55 um) and is a cell of signoff/spirals.toml with L, Q and self-resonance rows from the
-       tank's needs.
+       237.55 um; after the cover bench's re-size 2 turns of 8 um, inner 259.12 um) and is a cell
+       of signoff/spirals.toml with L, Q and self-resonance rows from the tank's needs.
      - tests/test_spiral_check.py (the check just inside and past 3 %, worst first in both orders,
        garbled and missing tables, the shunt term against a hand sum of the composite section's
        partial self inductance and against the solve at DC, two points of the table solved again,
@@ -487,11 +487,10 @@ doc/band_tiling_attempts.rst (section 5) names.
      - A corner's mean factor misplaces the high edge by about 41 MHz against a 24 MHz margin.
      - Serious
      - The cover bench measures the factor at each point (corner, code and VTUNE end), and the
-       tiling takes it for the VCO's tank, linear over the codes between measured points
-       (doc/band_tiling.rst, section 6). The tank was re-sized on the cover bench's figures
-       (doc/band_tiling_attempts.rst, section 5). Open: over the 3 % band on L the tiling misses
-       the 1 % margin at the high edge at ss_cold and ss_hot, and the search does not take the
-       factors yet (lcosc:tiling:cover_factors in signoff/pending).
+       tiling's search takes it, linear over the codes between measured points and held beyond
+       them, with a 1 % margin at each ISM edge over the 3 % band on L (doc/band_tiling.rst,
+       section 6); the VCO's sizing code takes that search's tank (doc/band_tiling_attempts.rst,
+       attempt 8). The factors come from the cover run of the tank before (attempt 7).
      - doc/vco_cover.rst (the factor at each point), tests/test_sizing.py (factors interpolated
        and held, in both orders, by hand on the bands; garbled and missing tables fail),
        tests/test_tiling_doc.py (the committed table is current).
@@ -501,8 +500,10 @@ doc/band_tiling_attempts.rst (section 5) names.
      - Serious
      - The tank was re-sized until the cover bench on the pre-layout view clears each ISM edge by
        at least 1 % at the five corners, the chain running one code past each edge so that the
-       span shows the margin.
-     - doc/vco_cover.rst (margins per corner), doc/band_tiling_attempts.rst (attempts 6 and 7).
+       span shows the margin, and until the tiling with the bench's factors closes with the same
+       margin over the 3 % band on L.
+     - doc/vco_cover.rst (margins per corner), doc/band_tiling.rst (section 6),
+       doc/band_tiling_attempts.rst (attempts 6 to 8).
    * - F7 The estimate counted twice
      - An estimate written into a deck would stay there when the decks run on the extracted
        cells.

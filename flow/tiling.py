@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import dataclasses
 import sys
 from pathlib import Path
 
@@ -113,8 +112,10 @@ def main():
     parser.add_argument("--large-signal", default="doc/varactor_large_signal.csv",
                         help="table of flow/large_signal.py on the extracted biased array")
     parser.add_argument("--out", default="doc/band_tiling.rst")
-    parser.add_argument("--cover", default="doc/vco_cover_points.csv",
-                        help="the cover bench's points with their large-signal factors")
+    parser.add_argument("--cover", default="doc/vco_cover_factors.csv",
+                        help="the cover bench's factors on which the VCO's tank was chosen")
+    parser.add_argument("--latest", default="doc/vco_cover_points.csv",
+                        help="the cover bench's factors from the last run, on the chosen tank")
     args = parser.parse_args()
 
     data = sizing.read_table(args.table)
@@ -242,29 +243,40 @@ def main():
                      "yes" if all(r.closes for r in results) else "no"))
     table(lines, ("Band", "Best tank", "Worst width/step", "Low margin (MHz)", "High margin (MHz)",
                   "Closes"), rows)
-    lines += cover_section(data, measured, chosen, args.cover)
+    lines += cover_section(data, measured, chosen, args.cover, args.latest)
     Path(args.out).write_text("\n".join(lines).rstrip() + "\n")
     print(f"tiling: {args.out}; {tank_text(chosen)}")
 
 
-def cover_section(data, measured, chosen, cover_path):
+def cover_tank(data, measured, factors, cell=14):
+    """The best tank at the locked corners with the cover bench's factors, the 1 % margin at
+    each ISM edge, the 3 % band on L and Q from 8 to 15, and whole varactor cells of cell
+    devices a side, at a coupling ratio of 10."""
+    locked = sizing.Case("locked", LOCKED, L_BAND, Q_RANGE)
+    n_values = [n for n in N_GRID if n % cell == 0]
+    return sizing.search(data, [locked], L_GRID, n_values, couples=(10,), large_signal=measured,
+                         factors=factors, margin=sizing.EDGE_MARGIN)[1]
+
+
+def cover_section(data, measured, chosen, cover_path, latest_path):
     """Section 6: the VCO's tank, at the inductance of the cover bench's re-size, with the
     large-signal factor of each point that the cover bench measured, and the 1 % margin."""
     factors = sizing.read_cover_factors(cover_path)
     missing = [c for c in LOCKED if c not in factors]
     if missing:
         raise SystemExit(f"tiling: {cover_path}: no points at {', '.join(missing)}")
-    tank = chosen if sizing.COVER_L_NH is None else dataclasses.replace(chosen, l_nh=sizing.COVER_L_NH)
+    tank = cover_tank(data, measured, factors)
     margin_low = 1000 * sizing.EDGE_MARGIN * sizing.ISM_LOW_GHZ
     margin_high = 1000 * sizing.EDGE_MARGIN * sizing.ISM_HIGH_GHZ
     lines = ["6 The VCO's tank with the cover bench's factors", "=" * 47, "",
              "The cover bench on the pre-layout view (doc/vco_cover.rst) runs each point above its",
-             "small-signal resonance. Here the VCO's tank, at the inductance of the cover bench's",
-             f"re-size ({tank_text(tank)}), takes at each point the factor that the bench measured",
-             f"({cover_path}), linear over the codes between measured points and held at the",
-             "nearest measured code beyond them, and must keep a margin of "
+             "small-signal resonance. Here the search of section 1 takes at each point the factor that",
+             f"the bench measured ({cover_path}), linear over the codes between measured points and",
+             "held at the nearest measured code beyond them, asks a margin of "
              f"{100 * sizing.EDGE_MARGIN:g} % at each ISM edge",
-             f"({margin_low:.1f} MHz and {margin_high:.1f} MHz), worst over the inductance band and Q range.",
+             f"({margin_low:.1f} MHz and {margin_high:.1f} MHz), worst over the inductance band and Q range,",
+             "and takes whole varactor cells of 14 devices a side. The VCO's sizing code takes its",
+             f"tank: {tank_text(tank)}.",
              ""]
     results = sizing.evaluate(tank, data, LOCKED, L_BAND, Q_RANGE, measured, factors)
     rows = []
@@ -280,6 +292,20 @@ def cover_section(data, measured, chosen, cover_path):
             for c, ratio, low, high, lm, hm, ok in summary_rows(nominal)]
     lines += ["At the nominal inductance and no series loss, beside the cover bench's own spans",
               "(doc/vco_cover.rst), the same tank gives the following.", ""]
+    table(lines, ("Corner", "Worst width/step", "Span low (GHz)", "Span high (GHz)",
+                  "Low margin (MHz)", "High margin (MHz)", "Closes with the margin"), rows)
+
+    # closed again with the factors that the cover bench measured on this tank
+    latest = sizing.read_cover_factors(latest_path)
+    missing = [c for c in LOCKED if c not in latest]
+    if missing:
+        raise SystemExit(f"tiling: {latest_path}: no points at {', '.join(missing)}")
+    again = sizing.evaluate(tank, data, LOCKED, L_BAND, Q_RANGE, measured, latest)
+    rows = [(c, f"{ratio:.3f}", f"{low:.4f}", f"{high:.4f}", f"{lm:.1f}", f"{hm:.1f}",
+             "yes" if ok and lm >= margin_low and hm >= margin_high else "no")
+            for c, ratio, low, high, lm, hm, ok in summary_rows(again)]
+    lines += ["The tiling closed again after the re-size, with the factors that the cover bench",
+              f"measured on this tank ({latest_path}), over the inductance band and Q range:", ""]
     table(lines, ("Corner", "Worst width/step", "Span low (GHz)", "Span high (GHz)",
                   "Low margin (MHz)", "High margin (MHz)", "Closes with the margin"), rows)
     return lines

@@ -5,7 +5,6 @@
 #         [--sizes lcosc/vco/chosen.py]
 
 import argparse
-import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -22,7 +21,8 @@ from lcosc.vco import design, sizing  # noqa: E402
 CAPS       = "doc/cell_capacitance.csv"
 LOSS       = "doc/cell_loss.csv"
 LARGE      = "doc/varactor_large_signal.csv"
-BUDGET_UM2 = 80000.0    # spiral outline, of the core's 0.3 mm2
+COVER      = "doc/vco_cover_factors.csv"   # the cover run on which the tank was chosen
+BUDGET_UM2 = 90000.0    # spiral outline, of the core's 0.3 mm2
 MIRRORS    = ("tail_mirror_1x8", "tail_mirror_1x40")
 BIAS       = "varactor_bias_r1k5"
 PAIR_NX    = 8          # the tiling's pair
@@ -40,9 +40,13 @@ def chosen_tank():
 
 
 def sized_tank():
-    """(the tiling's tank, the tank at the inductance of the cover bench's re-size)."""
-    tiled = chosen_tank()
-    return tiled, (tiled if sizing.COVER_L_NH is None else dataclasses.replace(tiled, l_nh=sizing.COVER_L_NH))
+    """(the tiling's small-signal tank, the tank of the tiling with the cover bench's factors
+    and the 1 % margin at each ISM edge, in whole varactor cells), doc/band_tiling.rst,
+    sections 1 and 6."""
+    data = sizing.read_table(CAPS)
+    measured = tiling.read_large_signal(LARGE)
+    factors = sizing.read_cover_factors(COVER)
+    return chosen_tank(), tiling.cover_tank(data, measured, factors, CELL_N)
 
 
 def main():
@@ -146,13 +150,14 @@ def write_rst(path, tiled, tank, spiral_nh, choices, best, rp, rp_least, rp_most
         "======",
         "",
         f"The band tiling (doc/band_tiling.rst) closes with a total inductance of {tiled.l_nh:.2f} nH, "
-        f"{tank.n_var} varactor devices a side at a coupling ratio of {tank.couple:g} and an LSB of "
+        f"{tiled.n_var} varactor devices a side at a coupling ratio of {tiled.couple:g} and an LSB of "
         f"{tank.lsb_units} {tank.unit} unit. "
-        + ("" if tank.l_nh == tiled.l_nh else
-           f"The cover bench on the pre-layout view found that tank about 3 % high in frequency at "
-           f"ff_cold (doc/vco_cover.rst), so the inductance is raised to {tank.l_nh:.2f} nH "
-           f"(doc/band_tiling_attempts.rst, attempt 7); the tiling is not yet closed again with the "
-           f"cover bench's large-signal factors. ")
+        + ("" if tank == tiled else
+           f"The cover bench on the pre-layout view runs each point 2 % to 3 % above its small-signal "
+           f"resonance (doc/vco_cover.rst), so the tank is the one that the tiling closes with the "
+           f"bench's factor at each point, a margin of 1 % at each ISM edge and whole varactor cells "
+           f"(doc/band_tiling.rst, section 6; doc/band_tiling_attempts.rst, attempt 8): "
+           f"{tank.l_nh:.2f} nH and {tank.n_var} varactor devices a side. ")
         + f"The spiral takes {spiral_nh:.3f} nH of the total, less the leads "
         f"({sizing.LEAD_LENGTH_UM:g} um at a {sizing.LEAD_PITCH_UM:g} um pitch). The varactor is "
         f"{cells} array cells of {CELL_N} devices a side ({devices} in all), each with a coupling "

@@ -262,8 +262,9 @@ def test_factor_raises_each_band_end_by_hand():
         assert raised[code][1] == pytest.approx(plain[code][1] * (1 + 0.01 * (code + 1) + 0.005))
 
 
-def test_committed_cover_factors_read():
-    factors = sizing.read_cover_factors(ROOT / "doc" / "vco_cover_points.csv")
+@pytest.mark.parametrize("name", ["vco_cover_points.csv", "vco_cover_factors.csv"])
+def test_committed_cover_factors_read(name):
+    factors = sizing.read_cover_factors(ROOT / "doc" / name)
     assert set(factors) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
     assert all(0.0 < f < 0.05 for corner in factors.values() for f in corner.values())
 

@@ -85,3 +85,16 @@ def test_lc_check_agrees_within_its_limit():
     assert frequency_ghz(number(values, "l_nh") * 1e-9, number(values, "c_diff_ff") * 1e-15) \
         == pytest.approx(f_lc, rel=1e-4)
     assert number(values, "limit_pct") == 5 and values["agree"] == "yes"
+
+
+def test_settled_bases_agree_with_the_long_run():
+    values = read_quantities(ROOT / "doc" / "vco_settled_bases.csv")
+    difference = 1000 * (number(values, "f_settled_ic_ghz") - number(values, "f_long_ghz"))
+    assert difference == pytest.approx(number(values, "difference_mhz"), abs=1e-3)
+    assert number(values, "long_ns") >= 2000 and number(values, "limit_mhz") == 5
+    assert values["corner"] == "ff_hot" and number(values, "code") == 0
+    assert abs(difference) <= 5 and values["agree"] == "yes"
+    # the long run's frequency has stopped moving: its last two windows of 100 ns agree to 0.1 MHz
+    windows = sorted((float(k.split("_")[2][:-2]), number(values, k)) for k in values
+                     if k.startswith("f_window_"))
+    assert len(windows) >= 10 and abs(windows[-1][1] - windows[-2][1]) < 1e-4

@@ -657,5 +657,5 @@ SIZES = {
     "spiral_sq3":       Spiral("square", 3, 8.0, 2.5, 110.0, "single"),
     "spiral_two_n3":    Spiral("octagon", 3, 8.0, 2.5, 130.0, "single", device="inductor2"),
     # the VCO's tank spiral, as lcosc/vco/chosen.py gives it
-    "spiral_vco":       Spiral("octagon", 2, 8.0, 2.0, 245.18, "parallel"),
+    "spiral_vco":       Spiral("octagon", 2, 8.0, 2.0, 259.12, "parallel"),
 }

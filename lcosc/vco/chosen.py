@@ -8,7 +8,7 @@ from ..spiral.model import Spiral
 from .cells import Mos, VcoSizes
 
 CHOSEN = VcoSizes(
-    spiral=Spiral('octagon', 2, 8.0, 2.0, 245.18, 'parallel'),
+    spiral=Spiral('octagon', 2, 8.0, 2.0, 259.12, 'parallel'),
     lead_um=60.0, lead_pitch_um=20.0,
     pair=SIZES["hbt_pair_nx8"],
     mirror=SIZES['tail_mirror_1x8'], ibias_a=0.00025,
@@ -18,6 +18,6 @@ CHOSEN = VcoSizes(
     bank_unit=SIZES['capbank_unit_c200'],
     varactor=BiasedVaractorArray("varactor_array_vb_n14", n_per_side=14, couple_w_um=41.670,
                                  res_l_um=40.0, res_bends=0),
-    varactor_cells=9,
+    varactor_cells=8,
     bias=SIZES['varactor_bias_r1k5'],
 )

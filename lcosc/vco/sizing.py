@@ -17,11 +17,6 @@ from ..primitives.params import SIZES
 ISM_LOW_GHZ   = 2.400
 ISM_HIGH_GHZ  = 2.4835
 CENTRE_GHZ    = 2.44175
-# The tank's total inductance after the cover bench on the pre-layout view: with the tiling's
-# 2.05 nH the view oscillated at 2.4455 GHz at ff_cold, code 7, vtune_lo, 45.5 MHz above the
-# low ISM edge, and every band scales with 1 / sqrt(L). 2.19 nH moved that point to 2.3648 GHz,
-# 1.47 % below the edge (doc/band_tiling_attempts.rst, attempt 7). None keeps the tiling's.
-COVER_L_NH    = 2.19
 EDGE_MARGIN   = 0.01      # least margin at each ISM edge before layout, of the edge
 MIN_TILE      = 1.1      # band width over the step to the next code
 CODES         = 8
@@ -389,8 +384,10 @@ class Case:
 
 
 def search(table, cases, l_values, n_values, units=("c200", "c400"), lsb=(1, 2, 3),
-           couples=(10,), large_signal=None):
-    """Best tank over a grid, by the worst score() of all cases; numpy over L and n."""
+           couples=(10,), large_signal=None, factors=None, margin=0.0):
+    """Best tank over a grid, by the worst score() of all cases; numpy over L and n. factors
+    maps a corner to its point_factors (the large-signal frequency), and margin asks each
+    span to pass each ISM edge by that fraction of the edge."""
     import numpy as np
 
     l_grid = np.asarray(l_values, dtype=float)[:, None]
@@ -411,13 +408,15 @@ def search(table, cases, l_values, n_values, units=("c200", "c400"), lsb=(1, 2, 
                             for code in range(CODES):
                                 bank = probe.bank_ff(v, code)
                                 for end in (0, 1):
-                                    f[code, end] = frequency_ghz(l_grid * scale,
-                                                                 fixed + bank + var[end] * n_grid)
+                                    raise_by = 1.0 if factors is None else \
+                                        1 + factors[corner][code, ("lo", "hi")[end]]
+                                    f[code, end] = raise_by * frequency_ghz(
+                                        l_grid * scale, fixed + bank + var[end] * n_grid)
                             width = f[1:, 1] - f[1:, 0]
                             step = f[:-1, 0] - f[1:, 0]
                             ratio = (width / step).min(axis=0)
-                            low = 10 * (ISM_LOW_GHZ - f[CODES - 1, 0])
-                            high = 10 * (f[0, 1] - ISM_HIGH_GHZ)
+                            low = 10 * (ISM_LOW_GHZ * (1 - margin) - f[CODES - 1, 0])
+                            high = 10 * (f[0, 1] - ISM_HIGH_GHZ * (1 + margin))
                             worst = np.minimum(worst, np.minimum(ratio - MIN_TILE,
                                                                  np.minimum(low, high)))
                 i, j = np.unravel_index(np.argmax(worst), worst.shape)

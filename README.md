@@ -33,7 +33,7 @@ The following spiral cells are built and signed off in `signoff/spirals.toml`. E
 | spiral_p3_shield | spiral_p3 over a patterned Metal1 ground shield tied to B |
 | spiral_sq3 | Square outline, 3 turns, TopMetal2 |
 | spiral_two_n3 | Two-port octagon (inductor2), 3 turns, TopMetal2 |
-| spiral_vco | The VCO's tank spiral as its sizing code chooses it: octagon, parallel branch, 2 turns of 8 um at 2 um, inner diameter 245.18 um |
+| spiral_vco | The VCO's tank spiral as its sizing code chooses it: octagon, parallel branch, 2 turns of 8 um at 2 um, inner diameter 259.12 um |
 
 Each spiral's extracted netlist is written by the project's own closed-form model (`lcosc/spiral`), because Magic cannot extract an inductor. It holds the kit device with the values of its geometry and the capacitance of the winding as plain elements, and `netlist/inductors.spice` holds the one model of inductor3 and inductor2 that every cell uses. The datasheet of the spirals is doc/spirals.rst.
 
@@ -59,7 +59,7 @@ The two commands below do all of the set-up, including the Python environment.
 `make spiral-check-solve` solves every spiral cell and a grid that spans the sizing code's search (2 to 4 turns, widths of 6 um to 12 um, spaces of 2 um and 3 um, inner diameters of 60 um to 260 um, both outlines and both schemes) with the project's filament solve at 0 Hz and 2.44 GHz (6 by 3 filaments a bar, both metals of a parallel spiral coupled), writes doc/spiral_inductance_solve.csv, and compares the model's L with it in doc/spiral_inductance_check.rst. It is run outside CI. `make spiral-check`, which CI runs, compares the model with the committed solve and fails on any point past 3 % that signoff/pending does not list, and on a listed pattern that no longer misses.
 `make spiral-resistance` writes doc/spiral_resistance.rst: the series resistance and L of every spiral cell at DC and 2.44 GHz by the project's filament solve (lcosc/spiral/solve.py: 12 by 6 filaments a bar, graded toward the faces, TopVia2 at 1.1 ohm a cut from the kit's ITF, the parallel cells also with their TopMetal1 shunt coupled), beside the model's Rs, a sweep of two cells at 1.22 and 4.88 GHz, and the paper's Table 1 geometry at 5, 6 and 7 turns (8 by 4 filaments, one check at 12 by 6). It also writes doc/spiral_solve.csv, which the model's tests, the spiral datasheet and doc/spiral_table2.rst read. It took 6.5 minutes on this machine (2026-12-25, two BLAS threads), and is run outside CI. The model's Rs lies within 1 % of it on the single cells and about 7 % over it on the parallel cells at 2.44 GHz; on a 10 um parallel winding (the VCO's spiral of the first re-sizing) it lay 19 % over, where the crowding term runs far past its range (a listed miss; doc/spirals.rst, section 4). The run of 2026-12-25 with the 8 um spiral_vco took about 10 minutes beside other runs.
 `make vco-cover-doc` writes doc/vco_cover.rst and doc/vco_cover_points.csv from the cover bench of the last `signoff run signoff/vco.toml`, and keeps that run's band and point tables as their test case; `flow/tiling.py` reads the point table for the large-signal factors.
-`make lc-check`, which CI runs after the VCO's sign-off, sets the oscillator's frequency at tt, code 7, vtune_hi beside 1 / (2 pi sqrt(L C)): L the spiral's and the leads' from the model, and C one tank node's capacitance summed part by part (lcosc/vco/lc.py) from the operating point of the pre-layout view (the varactor and pair junctions as VBIC reports them, with the device's fixed overlap capacitances from the kit's model, the MIM values) and the extracted wiring. They must agree within 5 %. In the committed run (doc/vco_lc_check.csv, 2026-12-25) C is 2229 fF across the tank and L 2.190 nH, so the LC figure is 2.2779 GHz; the transient runs 1.84 % above it and the AC resonance 0.78 % below it.
+`make lc-check`, which CI runs after the VCO's sign-off, sets the oscillator's frequency at tt, code 7, vtune_hi beside 1 / (2 pi sqrt(L C)): L the spiral's and the leads' from the model, and C one tank node's capacitance summed part by part (lcosc/vco/lc.py) from the operating point of the pre-layout view (the varactor and pair junctions as VBIC reports them, with the device's fixed overlap capacitances from the kit's model, the MIM values) and the extracted wiring. They must agree within 5 %. In the committed run (doc/vco_lc_check.csv, 2026-12-25, on the VCO's tank of 2.34 nH) C is 2077 fF across the tank and L 2.340 nH, so the LC figure is 2.2831 GHz; the transient runs 1.96 % above it and the AC resonance 0.77 % below it.
 `make prelayout` writes the VCO's pre-layout view (build/prelayout/vco.spice) from the extracted netlists of the last `signoff run signoff/primitives.toml`; `make prelayout-extract` draws and extracts the VCO's five primitives afresh (`signoff extract`) and writes the view from those, as the tail_half fault's build does. `make` and `make test` run it before the VCO's sign-off.
 `.venv/bin/python flow/settled_check.py --run build/signoff/vco/spec/cover/ff_hot --out doc/vco_settled_bases.csv` compares, at ff_hot, code 0 and vtune_lo, the cover bench's frequency from settled bases (.ic) with that of a 2 us transient whose bases sink on their own; the two must agree within 5 MHz. It takes about an hour on one core and is run outside CI. `.venv/bin/python flow/step_check.py --run build/signoff/vco/spec/cover/tt --out doc/vco_cover_step.csv` runs one point of the cover bench at its 5 ps step and at 2 ps, which must agree within 0.1 %.
 `make benchmark` reports the time of the spiral model over 1000 geometries. On 2026-12-25 on this 8-core machine, with the Rs that follows the drawn joints and the parallel cells' coupled branches, it gave 496 us a geometry for L, Rs, C and Q at 2.44 GHz (most of it the generator's plan and the shunt's via joints, worked out once a geometry and kept), 516 us for the same at three temperatures, and 1.12 ms for the extracted netlist text. Before that Rs it gave 3.9 us and 17.2 us.
@@ -139,25 +139,25 @@ The spiral figures below come from `signoff run signoff/spirals.toml` (2026-12-2
 | spiral_n3, TopMetal2 | 2.295 nH | 8.52 | 6.65 | 62.8 GHz |
 | spiral_p3, parallel branch | 2.353 nH | 8.56 | 7.16 | 58.8 GHz |
 | spiral_p3_shield, parallel branch and shield | 2.409 nH | 9.02 | 7.45 | 14.7 GHz |
-| spiral_vco, the VCO's spiral | 2.154 nH | 11.41 | 9.69 | 60.1 GHz |
+| spiral_vco, the VCO's spiral | 2.306 nH | 11.51 | 9.81 | 56.6 GHz |
 
-spiral_vco's rows come from the tank: L within the tiling's 3 % band on the tank's 2.19 nH (raised from the tiling's 2.05 nH after the cover bench, section 4) less the 43.9 pH of the tank leads (2.080 nH to 2.212 nH), and Q at least 8.90, the model's Q at 125 C on which the tank's Rp and the tail current were sized. The bench's Q (Im Z over Re Z of the extracted cell, driven across LA and LB) lies about 10 % above that figure, which takes the VCO paper's equation (1) with one end of the spiral grounded.
+spiral_vco's rows come from the tank: L within the tiling's 3 % band on the tank's 2.34 nH (the tiling with the cover bench's factors, section 4) less the 43.9 pH of the tank leads (2.226 nH to 2.366 nH), and Q at least 8.91, the model's Q at 125 C on which the tank's Rp and the tail current were sized. The bench's Q (Im Z over Re Z of the extracted cell, driven across LA and LB) lies about 10 % above that figure, which takes the VCO paper's equation (1) with one end of the spiral grounded.
 
-The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The chosen tank (L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit) has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts, and two more on the cover bench: with this tank the pre-layout view missed 2.400 GHz at ff_cold by 45.5 MHz, and the VCO now takes 2.19 nH (attempt 7, section 4 below). Section 6 of doc/band_tiling.rst takes the VCO's tank with the cover bench's factor at each point: at the nominal L it keeps the 1 % margin at every corner, but over the 3 % band on L and Q from 8 to 15 the high edge keeps only 18.7 MHz (ss_cold) and 4.7 MHz (ss_hot) against 24.8 MHz, an open item (lcosc:tiling:cover_factors); the search itself does not take the factors yet.
+The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The chosen tank (L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit) has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts, and three more on the cover bench (section 4 below): with this tank the pre-layout view missed 2.400 GHz at ff_cold by 45.5 MHz (attempt 6); 2.19 nH cleared the cover bench's margins but not the tiling's with the bench's factors (attempt 7); and the tiling's search with the factor at each point, a 1 % margin at each ISM edge over the 3 % band on L, and whole varactor cells chose the VCO's tank: 2.34 nH and 112 devices a side in 8 cells, 34.0 MHz and 41.5 MHz past the edges at worst (doc/band_tiling.rst, section 6; attempt 8).
 
-The VCO's figures below come from `signoff run signoff/vco.toml` (2026-12-25: the tank re-sized on the cover bench to 2.19 nH, spiral_vco of 2 turns of 8 um, IBIAS 250 uA) on the pre-layout view (section 1), because the VCO has no layout yet. The cover bench (benches/vco_cover.py) runs, at each corner, the codes outward from the one whose AC band centre lies nearest 2.44 GHz, each at vtune_lo and vtune_hi, until the chain passes each ISM edge by one code; each point is a 22 ns transient at a 5 ps step with KLU after a kick sized to the tank, read over its last 20 periods, and at vtune_lo the bases and VB start from their settled values by .ic (lcosc/vco/bases.py, from the swing of a first 8 ns run). doc/vco_cover.rst gives every point beside its AC resonance. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each at 2 ps; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes.
+The VCO's figures below come from `signoff run signoff/vco.toml` (2026-12-25: the tank of the tiling with the cover bench's factors, 2.34 nH and 112 varactor devices a side, spiral_vco of 2 turns of 8 um, IBIAS 250 uA) on the pre-layout view (section 1), because the VCO has no layout yet. The cover bench (benches/vco_cover.py) runs, at each corner, the codes outward from the one whose AC band centre lies nearest 2.44 GHz, each at vtune_lo and vtune_hi, until the chain passes each ISM edge by one code; each point is a 22 ns transient at a 5 ps step with KLU after a kick sized to the tank, read over its last 20 periods, and at vtune_lo the bases and VB start from their settled values by .ic (lcosc/vco/bases.py, from the swing of a first 8 ns run). doc/vco_cover.rst gives every point beside its AC resonance. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each at 2 ps; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes.
 
 | Corner | Span (GHz) | Margin at 2.400 / 2.4835 GHz (MHz) | Least Kvco (MHz/V) | Start-up (ns) | Least swing (Vpp) | Peak Vce (V) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.3332 to 2.6240 | 66.8 / 140.5 | 72.0 | 13.0 | 0.941 | 0.866 | 2.803 |
-| ss_cold | 2.3172 to 2.6134 | 82.8 / 129.9 | 63.0 | 30.8 | 0.807 | 0.926 | 2.741 |
-| ss_hot | 2.3310 to 2.5930 | 69.0 / 109.5 | 129.3 | 18.9 | 0.659 | 0.786 | 2.786 |
-| ff_cold | 2.3648 to 2.6075 | 35.2 / 124.0 | 50.8 | 10.8 | 1.196 | 0.914 | 2.843 |
-| ff_hot | 2.3424 to 2.6438 | 57.6 / 160.3 | 93.7 | 12.0 | 0.909 | 0.769 | 2.882 |
+| tt | 2.3049 to 2.5941 | 95.1 / 110.6 | 65.4 | 12.8 | 1.037 | 0.871 | 2.803 |
+| ss_cold | 2.3363 to 2.5836 | 63.7 / 100.1 | 61.6 | 30.7 | 0.889 | 0.931 | 2.741 |
+| ss_hot | 2.3118 to 2.6336 | 88.2 / 150.1 | 117.7 | 18.4 | 0.729 | 0.791 | 2.786 |
+| ff_cold | 2.3746 to 2.5755 | 25.4 / 92.0 | 48.9 | 10.7 | 1.317 | 0.938 | 2.843 |
+| ff_hot | 2.3181 to 2.6147 | 81.9 / 131.2 | 84.8 | 11.8 | 1.006 | 0.777 | 2.882 |
 
-The rows ask a span past 2.400 GHz and 2.4835 GHz, at least 20 MHz/V, at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA; they stay open in signoff/pending until the VCO is drawn. The rule of architecture section 2.4.2, 1 % (about 24 MHz) at each ISM edge on this view before layout, holds at the five corners; the low edge at ff_cold is the closest, on the last code. With the tiling's tank of 2.05 nH the same bench missed 2.400 GHz at ff_cold by 45.5 MHz (doc/band_tiling_attempts.rst, attempts 6 and 7). The transients run 2.4 % to 3.0 % above the AC resonance of the same point at the chain ends.
+The rows ask a span past 2.400 GHz and 2.4835 GHz, at least 20 MHz/V, at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA; they stay open in signoff/pending until the VCO is drawn. The rule of architecture section 2.4.2, 1 % (about 24 MHz) at each ISM edge on this view before layout, holds at the five corners; the low edge at ff_cold is the closest, 1.06 % past the edge on the last code, so the drawn layout has little room to add capacitance there. With the tiling's tank of 2.05 nH the same bench missed 2.400 GHz at ff_cold by 45.5 MHz, and 2.19 nH with 126 devices cleared the bench by 35.2 MHz but not the tiling's margin over the band on L (doc/band_tiling_attempts.rst, attempts 6 to 8). The transients run 2.4 % to 3.1 % above the AC resonance of the same point at the chain ends.
 
-On the view the swing runs 5 % (ss_cold) to 47 % (ff_cold) above the sizing code's estimate for a fully switched pair, (4 / pi) I Rp at the least Rp (26 % to 79 % on the bare schematic), and at ff_cold it passes the 1.0 Vpp at which the pair's collector-base junctions open, with a peak Vce of 0.914 V against the 1.5 V row. The least swing, 0.659 Vpp at ss_hot, keeps 65 % over the 0.4 Vpp row, so the tail current of 2.000 mA stands. The settled bases that the cover bench sets by .ic were checked once against a 2 us transient whose bases sink on their own (ff_hot, code 0, vtune_lo, doc/vco_settled_bases.csv; see section 2). The fault tail_half (tests/faults/tail_half.patch: every second output unit of the tail mirror a dummy, in both generators; its build draws and extracts the VCO's primitives again and rebuilds the view) drops the swing to 0.267 Vpp at ss_hot and 0.392 Vpp at ss_cold on the view, and the sign-off catches it.
+On the view the swing runs 10 % (ss_cold) to 52 % (ff_cold) above the sizing code's estimate for a fully switched pair, (4 / pi) I Rp at the least Rp (26 % to 79 % on the bare schematic), and at tt, ff_cold and ff_hot it passes the 1.0 Vpp at which the pair's collector-base junctions open, with a peak Vce of at most 0.938 V against the 1.5 V row. The least swing, 0.729 Vpp at ss_hot, keeps 82 % over the 0.4 Vpp row, so the tail current of 2.000 mA stands. The settled bases that the cover bench sets by .ic were checked once against a 2 us transient whose bases sink on their own, at ff_hot, code 0, vtune_lo, where they sink fastest (doc/vco_settled_bases.csv, `flow/settled_check.py` on the header and netlist of that corner's cover folder, 2026-12-25, on the view of attempt 6, the tiling's tank of 2.05 nH): 2.723267 GHz from the .ic against 2.723870 GHz over the last 20 periods of the 2 us run, 0.60 MHz apart against the 5 MHz allowed. The computed base (0.174 V) lies 11 mV under the long run's settled mean (0.185 V), and the long run's frequency stops moving within about 200 ns. The long run took 79 minutes on one core beside other runs. The cover bench's 5 ps step was held against 2 ps at tt, code 4, vtune_hi (doc/vco_cover_step.csv, `flow/step_check.py`, the tank of attempt 7): 2.459999 GHz against 2.461041 GHz, 0.042 % apart against the 0.1 % allowed, 48 s against 108 s. The fault tail_half (tests/faults/tail_half.patch: every second output unit of the tail mirror a dummy, in both generators; its build draws and extracts the VCO's primitives again and rebuilds the view) drops the swing to 0.308 Vpp at ss_hot on the view (0.431 Vpp at ss_cold, the next lowest), and the sign-off catches it.
 
 ### 4.1 CI budget
 
