@@ -161,17 +161,22 @@ On the view the swing runs 10 % (ss_cold) to 52 % (ff_cold) above the sizing cod
 
 ### 4.1 CI budget
 
-The following times were measured on this 8-core machine on 2026-12-25.
+The following times were measured on this 8-core machine on 2026-12-25, in the run of `.ci/run` on a clean clone of the commit that chose the tank of attempt 8 (`make test`: 2394 s wall, nothing else running beside it but light edits).
 
 | Work | Time |
 |---|---|
-| `make test` on a clean clone, before the VCO benches (issue of the fixed sizes) | 648 s wall |
-| `signoff run signoff/sizes.toml` (77 sizes: DRC, LVS, extraction with C, the rest-current bench) | about 4 minutes wall |
-| One 60 ns transient of the whole VCO schematic at a 2 ps step, tt, one core | about 2 minutes |
-| core bench, 5 corners, 2 transients each | 218 s wall, 10 transients, about 20 core minutes |
-| idd bench, 5 corners, 8 operating points each | a few seconds |
-| tail_half fault (the swing row at 5 corners, rebuilt netlists) | 249 s wall |
-| `signoff run signoff/vco.toml` whole | 467 s wall, 35 core minutes |
+| `make test` whole | 2394 s wall (39.9 min) |
+| Unit tests (one process) | 475 s |
+| `signoff run signoff/primitives.toml` (15 cells) and `signoff/spirals.toml` (9 cells) | 53 s and 24 s wall |
+| `signoff run signoff/sizes.toml` (77 sizes) | 200 s wall |
+| `signoff run signoff/vco.toml` on the pre-layout view, whole | 1535 s wall: spec 1032 s, faults 502 s |
+| cover bench, 5 corners, 12 to 15 transients of 22 ns at 5 ps each with its first runs, operating points and AC runs | 41.3 core minutes (444 s to 544 s a corner) |
+| core bench, 5 corners, 2 transients of 60 ns at 2 ps each | 45.7 core minutes (532 s to 583 s a corner, beside the cover bench) |
+| idd bench, 5 corners, 8 operating points each | under a core minute |
+| tail_half fault (new extraction of the five primitives, the view, the swing row at 5 corners) | 502 s wall, 38.6 core minutes of transients |
+| `make lc-check` (one operating point, 16 AC runs, one transient) | about 1.5 core minutes |
+
+All of the VCO's work in CI is about 128 core minutes, inside the 184 of architecture section 11.1; on 2 cores it would take about 64 minutes beside the fixed steps' 18 and the unit tests' 8, about 90 minutes against the 110 allowed (estimated from the core minutes above, not run on 2 cores). The benches no longer run on the bare schematic in CI. Before the cover bench was written, one 30 ns transient of the view at tt, code 7, vtune_lo took 46 s on one core at 5 ps with KLU.
 
 ## 5 Layout rules of the project
 
