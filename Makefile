@@ -181,7 +181,7 @@ test: venv
 	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"
 
 unit: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $$(nproc) tests
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -4,16 +4,19 @@
 * ============================================================================
 * An operating point at each of the eight codes with EN high. The supply
 * current holds the tail, the reference current drawn from the same supply
-* and the VB branch. The row sets the supply to 1.2 V.
+* and the VB branch. The row sets the supply to 1.2 V. Last, one operating
+* point with EN low at code 0 (idd_off_ma): the tail is off, while IBIAS
+* keeps its path through the reference diode and the VB branch stays on.
 
 .param ibias = 250u
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0
+.param en = 1
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-ven en 0 {vdd}
+ven en 0 {en * vdd}
 vtune vtune 0 {(vtune_lo + vtune_hi) / 2}
 vb0 b0 0 {b0 * vdd}
 vb1 b1 0 {b1 * vdd}
@@ -79,5 +82,13 @@ reset
 op
 let idd = -i(vdd) * 1e3
 echo idd_ma = $&idd
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam en = 0
+reset
+op
+let idd_off = -i(vdd) * 1e3
+echo idd_off_ma = $&idd_off
 .endc
 .end

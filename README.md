@@ -46,7 +46,7 @@ The two commands below do all of the set-up, including the Python environment.
 | Command | What it does |
 |---|---|
 | `make` | Makes the venv, writes every netlist and layout from source into build/, and runs `signoff run signoff/vco.toml` |
-| `make test` | Unit tests, the whole build, the geometry check of the spirals, the project's layout rules on every cell, `signoff run` on signoff/primitives.toml, signoff/spirals.toml, signoff/sizes.toml and signoff/vco.toml, and the list of open items. CI calls it through `.ci/run` |
+| `make test` | Unit tests (pytest-xdist, one worker a core), the whole build, the geometry check of the spirals, the project's layout rules on every cell, `signoff run` on signoff/primitives.toml, signoff/spirals.toml and signoff/sizes.toml, the VCO's pre-layout view and `signoff run signoff/vco.toml` on it, the frequency-against-LC check, and the list of open items. CI calls it through `.ci/run` |
 
 `make netlist` rewrites the committed schematics in netlist/ after a change of a generator. The sign-off compares them with freshly generated ones.
 `make tiling` runs the tuning cells at the five locked corners and six crossings (signoff/primitives_crossings.toml), writes doc/cell_capacitance.csv and writes the band tiling table doc/band_tiling.rst. It is run outside CI, and a unit test checks that the committed table follows from the committed capacitances.
@@ -155,7 +155,7 @@ The VCO's figures below come from `signoff run signoff/vco.toml` (2026-12-25: th
 | ff_cold | 2.3746 to 2.5755 | 25.4 / 92.0 | 48.9 | 10.7 | 1.317 | 0.938 | 2.843 |
 | ff_hot | 2.3181 to 2.6147 | 81.9 / 131.2 | 84.8 | 11.8 | 1.006 | 0.777 | 2.882 |
 
-The rows ask a span past 2.400 GHz and 2.4835 GHz, at least 20 MHz/V, at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA; they stay open in signoff/pending until the VCO is drawn. The rule of architecture section 2.4.2, 1 % (about 24 MHz) at each ISM edge on this view before layout, holds at the five corners; the low edge at ff_cold is the closest, 1.06 % past the edge on the last code, so the drawn layout has little room to add capacitance there. With the tiling's tank of 2.05 nH the same bench missed 2.400 GHz at ff_cold by 45.5 MHz, and 2.19 nH with 126 devices cleared the bench by 35.2 MHz but not the tiling's margin over the band on L (doc/band_tiling_attempts.rst, attempts 6 to 8). The transients run 2.4 % to 3.1 % above the AC resonance of the same point at the chain ends.
+With EN low the supply current is 0.629 mA at tt and 0.601 mA (ss_hot) to 0.673 mA (ss_cold) at the five corners, at 1.2 V and code 0 (`signoff sim signoff/vco.toml idd`, 2026-12-25, the stretch row idd_off): the tail is off, but IBIAS (250 uA) keeps its path through the mirror's reference diode and the VB branch stays on. At tt the sum of IBIAS and the bias cell's own current in the primitives' sign-off (376.3 uA) gives 0.626 mA, 0.4 % under the bench. The VB branch is not gated by EN: gating it would put VB's settling after EN into the start-up, which no bench has measured yet; it stays on. The rows ask a span past 2.400 GHz and 2.4835 GHz, at least 20 MHz/V, at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA; they stay open in signoff/pending until the VCO is drawn. The rule of architecture section 2.4.2, 1 % (about 24 MHz) at each ISM edge on this view before layout, holds at the five corners; the low edge at ff_cold is the closest, 1.06 % past the edge on the last code, so the drawn layout has little room to add capacitance there. With the tiling's tank of 2.05 nH the same bench missed 2.400 GHz at ff_cold by 45.5 MHz, and 2.19 nH with 126 devices cleared the bench by 35.2 MHz but not the tiling's margin over the band on L (doc/band_tiling_attempts.rst, attempts 6 to 8). The transients run 2.4 % to 3.1 % above the AC resonance of the same point at the chain ends.
 
 On the view the swing runs 10 % (ss_cold) to 52 % (ff_cold) above the sizing code's estimate for a fully switched pair, (4 / pi) I Rp at the least Rp (26 % to 79 % on the bare schematic), and at tt, ff_cold and ff_hot it passes the 1.0 Vpp at which the pair's collector-base junctions open, with a peak Vce of at most 0.938 V against the 1.5 V row. The least swing, 0.729 Vpp at ss_hot, keeps 82 % over the 0.4 Vpp row, so the tail current of 2.000 mA stands. The settled bases that the cover bench sets by .ic were checked once against a 2 us transient whose bases sink on their own, at ff_hot, code 0, vtune_lo, where they sink fastest (doc/vco_settled_bases.csv, `flow/settled_check.py` on the header and netlist of that corner's cover folder, 2026-12-25, on the view of attempt 6, the tiling's tank of 2.05 nH): 2.723267 GHz from the .ic against 2.723870 GHz over the last 20 periods of the 2 us run, 0.60 MHz apart against the 5 MHz allowed. The computed base (0.174 V) lies 11 mV under the long run's settled mean (0.185 V), and the long run's frequency stops moving within about 200 ns. The long run took 79 minutes on one core beside other runs. The cover bench's 5 ps step was held against 2 ps at tt, code 4, vtune_hi (doc/vco_cover_step.csv, `flow/step_check.py`, the tank of attempt 7): 2.459999 GHz against 2.461041 GHz, 0.042 % apart against the 0.1 % allowed, 48 s against 108 s. The fault tail_half (tests/faults/tail_half.patch: every second output unit of the tail mirror a dummy, in both generators; its build draws and extracts the VCO's primitives again and rebuilds the view) drops the swing to 0.308 Vpp at ss_hot on the view (0.431 Vpp at ss_cold, the next lowest), and the sign-off catches it.
 
@@ -166,7 +166,7 @@ The following times were measured on this 8-core machine on 2026-12-25, in the r
 | Work | Time |
 |---|---|
 | `make test` whole | 2394 s wall (39.9 min) |
-| Unit tests (one process) | 475 s |
+| Unit tests | 102 s with pytest-xdist on 8 workers (475 s in one process before); 263 s on 2 cores (`taskset -c 0,1`, 2 workers; 549 s before, in one process) |
 | `signoff run signoff/primitives.toml` (15 cells) and `signoff/spirals.toml` (9 cells) | 53 s and 24 s wall |
 | `signoff run signoff/sizes.toml` (77 sizes) | 200 s wall |
 | `signoff run signoff/vco.toml` on the pre-layout view, whole | 1535 s wall: spec 1032 s, faults 502 s |
