@@ -161,22 +161,22 @@ On the view the swing runs 10 % (ss_cold) to 52 % (ff_cold) above the sizing cod
 
 ### 4.1 CI budget
 
-The following times were measured on this 8-core machine on 2026-12-25, in the run of `.ci/run` on a clean clone of the commit that chose the tank of attempt 8 (`make test`: 2394 s wall, nothing else running beside it but light edits).
+The following times were measured on this 8-core machine on 2026-12-25, in the run of `.ci/run` on a clean clone of the commit that put the unit tests across the cores (`make test`: 1860 s wall, nothing else running beside it).
 
 | Work | Time |
 |---|---|
-| `make test` whole | 2394 s wall (39.9 min) |
-| Unit tests | 102 s with pytest-xdist on 8 workers (475 s in one process before); 263 s on 2 cores (`taskset -c 0,1`, 2 workers; 549 s before, in one process) |
-| `signoff run signoff/primitives.toml` (15 cells) and `signoff/spirals.toml` (9 cells) | 53 s and 24 s wall |
-| `signoff run signoff/sizes.toml` (77 sizes) | 200 s wall |
-| `signoff run signoff/vco.toml` on the pre-layout view, whole | 1535 s wall: spec 1032 s, faults 502 s |
-| cover bench, 5 corners, 12 to 15 transients of 22 ns at 5 ps each with its first runs, operating points and AC runs | 41.3 core minutes (444 s to 544 s a corner) |
-| core bench, 5 corners, 2 transients of 60 ns at 2 ps each | 45.7 core minutes (532 s to 583 s a corner, beside the cover bench) |
-| idd bench, 5 corners, 8 operating points each | under a core minute |
-| tail_half fault (new extraction of the five primitives, the view, the swing row at 5 corners) | 502 s wall, 38.6 core minutes of transients |
+| `make test` whole | 1860 s wall (31 min); 2394 s before the unit tests ran across the cores |
+| Unit tests | 148 s with pytest-xdist on 8 workers in that run (475 s in one process before); 263 s on 2 cores (`taskset -c 0,1`, 2 workers, run by hand; 549 s before, in one process) |
+| `signoff run signoff/primitives.toml` (15 cells) and `signoff/spirals.toml` (9 cells) | 48 s and 20 s wall |
+| `signoff run signoff/sizes.toml` (77 sizes) | 189 s wall |
+| `signoff run signoff/vco.toml` on the pre-layout view, whole | 1360 s wall: spec 900 s, faults 459 s |
+| cover bench, 5 corners, 12 to 15 transients of 22 ns at 5 ps each with its first runs, operating points and AC runs | 38.7 core minutes |
+| core bench, 5 corners, 2 transients of 60 ns at 2 ps each | 40.7 core minutes, beside the cover bench |
+| idd bench, 5 corners, 8 operating points and one with EN low each | under a core minute |
+| tail_half fault (new extraction of the five primitives, the view, the swing row at 5 corners) | 459 s wall, 35.4 core minutes of transients |
 | `make lc-check` (one operating point, 16 AC runs, one transient) | about 1.5 core minutes |
 
-All of the VCO's work in CI is about 128 core minutes, inside the 184 of architecture section 11.1; on 2 cores it would take about 64 minutes beside the fixed steps' 18 and the unit tests' 8, about 90 minutes against the 110 allowed (estimated from the core minutes above, not run on 2 cores). The benches no longer run on the bare schematic in CI. Before the cover bench was written, one 30 ns transient of the view at tt, code 7, vtune_lo took 46 s on one core at 5 ps with KLU.
+All of the VCO's work in CI is about 117 core minutes, inside the 184 of architecture section 11.1; on 2 cores it would take about 59 minutes beside the fixed steps' 18 and the unit tests' 4.4, about 82 minutes against the 110 allowed (estimated from the core minutes above; the whole CI was not run on 2 cores). The benches no longer run on the bare schematic in CI. Before the cover bench was written, one 30 ns transient of the view at tt, code 7, vtune_lo took 46 s on one core at 5 ps with KLU.
 
 ## 5 Layout rules of the project
 
