@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -55,12 +56,17 @@ def bench_on_schematic(bench, cells, vdd=1.2):
 
 
 def klayout(*args):
-    """One KLayout script in batch mode, from the project's root, with the kit's PCells."""
+    """One KLayout script in batch mode, from the project's root, with the kit's PCells.
+
+    The kit's PCell library writes and removes a file of a fixed name in the temporary
+    folder as it loads (bondpad_code_pre.py), so two KLayout processes of parallel test
+    workers would race on it: each run gets a temporary folder of its own."""
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
-    env = dict(os.environ, KLAYOUT_PATH=str(kit_dir() / "libs.tech/klayout"))
-    return subprocess.run(["klayout", "-zz", "-r", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=300)
+    with tempfile.TemporaryDirectory(prefix="klayout-") as own:
+        env = dict(os.environ, KLAYOUT_PATH=str(kit_dir() / "libs.tech/klayout"), TMPDIR=own)
+        return subprocess.run(["klayout", "-zz", "-r", *args], cwd=ROOT, env=env,
+                              capture_output=True, text=True, timeout=300)
 
 
 @pytest.fixture
