@@ -15,8 +15,18 @@ ff_wcs_cold at 1.103 steps.
 These figures come from ``make tiling`` (``signoff run signoff/primitives.toml`` and
 ``signoff run signoff/primitives_crossings.toml`` on the extracted cells, then flow/capacitance.py
 and flow/tiling.py) with the large-signal table of ``make large-signal``, all of 2026-12-25.
-The coverage rows of the VCO stay open in signoff/pending until the VCO's cover bench measures
-them. Nothing in the specification was changed.
+The coverage rows of the VCO stay open in signoff/pending until the VCO is drawn; the cover bench
+measures them on the pre-layout view (section 5). Nothing in the specification was changed.
+
+The closure at the crossings above is the 2.05 nH tank's: the VCO no longer uses it. The VCO's tank
+(attempt 8: 2.34 nH, 112 varactor devices a side) was tiled at the five locked corners only
+(doc/band_tiling.rst, section 6), and it fails the crossing of ff transistors with wcs passives at
+-40 C. There, on the pre-layout view with VTUNE held at the pin by a source, codes 4 and 5 do not
+overlap at 1.08 V, so part of the ISM band between them is reached by no code, and at 1.2 V they
+only touch: one 200 fF bank step with the MIM at wcs equals the varactor's tuning range with the HBT
+junctions at bcs and cold, where that range is smallest. The cover bench runs the five locked
+corners only and signoff/vco_crossings.toml is not written, so no bench of CI holds this case; it is
+an open row of signoff/pending.
 
 2 Attempts
 ==========

@@ -56,7 +56,11 @@ following table.
        closes with about 50 MHz of margin at both edges (the architecture document, section 2.4).
      - Band tiling table (doc/band_tiling.rst, written by flow/tiling.py from the extracted cells
        at the five corners and six crossings) and its tests (tests/test_sizing.py,
-       tests/test_tiling_doc.py). Cover bench on the schematic at five corners (step 5).
+       tests/test_tiling_doc.py); the crossings close there for the 2.05 nH tank of attempt 5
+       only, and the VCO's tank was tiled at the five locked corners. Cover bench on the
+       pre-layout view at the five locked corners (doc/vco_cover.rst). Open: the VCO's tank fails
+       the crossing of ff transistors with wcs passives at -40 C, where codes 4 and 5 leave part
+       of the ISM band reached by no code at 1.08 V and only touch at 1.2 V (signoff/pending).
    * - R2 Varactor change across corners
      - Temperature adds to the junction corner. The change per device over the window is 0.91 fF at
        tt, but 0.68 fF at ff_cold and 1.34 fF at ss_hot. A band sized to meet its step at tt covers

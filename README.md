@@ -143,9 +143,9 @@ The spiral figures below come from `signoff run signoff/spirals.toml` (2026-12-2
 
 spiral_vco's rows come from the tank: L within the tiling's 3 % band on the tank's 2.34 nH (the tiling with the cover bench's factors, section 4) less the 43.9 pH of the tank leads (2.226 nH to 2.366 nH), and Q at least 8.91, the model's Q at 125 C on which the tank's Rp and the tail current were sized. The bench's Q (Im Z over Re Z of the extracted cell, driven across LA and LB) lies about 10 % above that figure, which takes the VCO paper's equation (1) with one end of the spiral grounded.
 
-The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The chosen tank (L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit) has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts, and three more on the cover bench (section 4 below): with this tank the pre-layout view missed 2.400 GHz at ff_cold by 45.5 MHz (attempt 6); 2.19 nH cleared the cover bench's margins but not the tiling's with the bench's factors (attempt 7); and the tiling's search with the factor at each point, a 1 % margin at each ISM edge over the 3 % band on L, and whole varactor cells chose the VCO's tank: 2.34 nH and 112 devices a side in 8 cells, 34.0 MHz and 41.5 MHz past the edges at worst (doc/band_tiling.rst, section 6; attempt 8).
+The band tiling of the VCO tank (doc/band_tiling.rst, from `make large-signal` and `make tiling`, 2026-12-25) closes on the extracted cells with the varactor's bases at VB, the stated 3 % error band on the tank inductance and an inductor Q from 8 to 15. The tank it chose (attempt 5: L = 2.05 nH including 44 pH of leads, 126 varactor devices a side, an LSB of one 200 fF unit), which the VCO no longer uses, has a worst band of 1.360 steps (ff_cold) at the locked corners and 1.103 steps (ff_wcs_cold) at the crossings, against 1.1, and its span passes 2.400 GHz by 26.8 MHz (ff_cold) and 2.4835 GHz by 27.1 MHz (ss_hot). At the hot corners it takes the large-signal capacitance of the array at 1.2 Vpp, which is 5.1 % to 6.2 % below the small-signal value at VTUNE = 0 V. doc/band_tiling_attempts.rst records the five attempts, and three more on the cover bench (section 4 below): with this tank the pre-layout view missed 2.400 GHz at ff_cold by 45.5 MHz (attempt 6); 2.19 nH cleared the cover bench's margins but not the tiling's with the bench's factors (attempt 7); and the tiling's search with the factor at each point, a 1 % margin at each ISM edge over the 3 % band on L, and whole varactor cells chose the VCO's tank: 2.34 nH and 112 devices a side in 8 cells, 34.0 MHz and 41.5 MHz past the edges at worst (doc/band_tiling.rst, section 6; attempt 8). The closure at the crossings above is that of the 2.05 nH tank: the VCO's tank was tiled at the five locked corners only, and it fails the crossing of ff transistors with wcs passives at -40 C. There, on the pre-layout view with VTUNE held at the pin by a source, the top of code 5 lies under the bottom of code 4 at 1.08 V, so part of the ISM band between them is reached by no code, and at 1.2 V the two bands only touch: one 200 fF bank step with the MIM at wcs equals the varactor's tuning range with the HBT junctions at bcs and cold, where that range is smallest. The cover bench runs the five locked corners only and signoff/vco_crossings.toml is not written, so no bench of CI holds this case; it is an open row of signoff/pending.
 
-The VCO's figures below come from `signoff run signoff/vco.toml` (2026-12-25: the tank of the tiling with the cover bench's factors, 2.34 nH and 112 varactor devices a side, spiral_vco of 2 turns of 8 um, IBIAS 250 uA) on the pre-layout view (section 1), because the VCO has no layout yet. The cover bench (benches/vco_cover.py) runs, at each corner, the codes outward from the one whose AC band centre lies nearest 2.44 GHz, each at vtune_lo and vtune_hi, until the chain passes each ISM edge by one code; each point is a 22 ns transient at a 5 ps step with KLU after a kick sized to the tank, read over its last 20 periods, and at vtune_lo the bases and VB start from their settled values by .ic (lcosc/vco/bases.py, from the swing of a first 8 ns run). doc/vco_cover.rst gives every point beside its AC resonance. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each at 2 ps; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes.
+The VCO's figures below come from `signoff run signoff/vco.toml` (2026-12-25: the tank of the tiling with the cover bench's factors, 2.34 nH and 112 varactor devices a side, spiral_vco of 2 turns of 8 um, IBIAS 250 uA) on the pre-layout view (section 1), because the VCO has no layout yet. The cover bench (benches/vco_cover.py) runs, at each corner, the codes outward from the one whose AC band centre lies nearest 2.44 GHz, each at vtune_lo and vtune_hi, until the chain passes each ISM edge by one code; each point is a 22 ns transient at a 5 ps step with KLU after a kick sized to the tank, read over its last 20 periods, and at vtune_lo the bases and VB start from their settled values by .ic (lcosc/vco/bases.py, from the swing of a first 8 ns run). doc/vco_cover.rst gives every point beside its AC resonance. The core bench steps EN at 5 ns at codes 0 and 7 with VTUNE at mid window and runs 60 ns each at 2 ps; the idd bench takes an operating point at each code at 1.2 V. Swing and start-up are the worst of the two codes. The figures hold with VTUNE driven from a low impedance at the pin, as the benches' ideal source. The varactor's collectors join at VTUNE and carry the tank's second harmonic, so a resistive feed without a large capacitor at the pin lowers the bands and narrows their overlap.
 
 | Corner | Span (GHz) | Margin at 2.400 / 2.4835 GHz (MHz) | Least Kvco (MHz/V) | Start-up (ns) | Least swing (Vpp) | Peak Vce (V) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|
@@ -155,7 +155,7 @@ The VCO's figures below come from `signoff run signoff/vco.toml` (2026-12-25: th
 | ff_cold | 2.3746 to 2.5755 | 25.4 / 92.0 | 48.9 | 10.7 | 1.317 | 0.938 | 2.843 |
 | ff_hot | 2.3181 to 2.6147 | 81.9 / 131.2 | 84.8 | 11.8 | 1.006 | 0.777 | 2.882 |
 
-With EN low the supply current is 0.629 mA at tt and 0.601 mA (ss_hot) to 0.673 mA (ss_cold) at the five corners, at 1.2 V and code 0 (`signoff sim signoff/vco.toml idd`, 2026-12-25, the stretch row idd_off): the tail is off, but IBIAS (250 uA) keeps its path through the mirror's reference diode and the VB branch stays on. At tt the sum of IBIAS and the bias cell's own current in the primitives' sign-off (376.3 uA) gives 0.626 mA, 0.4 % under the bench. The VB branch is not gated by EN: gating it would put VB's settling after EN into the start-up, which no bench has measured yet; it stays on. The rows ask a span past 2.400 GHz and 2.4835 GHz, at least 20 MHz/V, at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA; they stay open in signoff/pending until the VCO is drawn. The rule of architecture section 2.4.2, 1 % (about 24 MHz) at each ISM edge on this view before layout, holds at the five corners; the low edge at ff_cold is the closest, 1.06 % past the edge on the last code, so the drawn layout has little room to add capacitance there. With the tiling's tank of 2.05 nH the same bench missed 2.400 GHz at ff_cold by 45.5 MHz, and 2.19 nH with 126 devices cleared the bench by 35.2 MHz but not the tiling's margin over the band on L (doc/band_tiling_attempts.rst, attempts 6 to 8). The transients run 2.4 % to 3.1 % above the AC resonance of the same point at the chain ends.
+With EN low the supply current is 0.629 mA at tt and 0.601 mA (ss_hot) to 0.673 mA (ss_cold) at the five corners, at 1.2 V and code 0 (`signoff sim signoff/vco.toml idd`, 2026-12-25, the stretch row idd_off): the tail is off, but IBIAS (250 uA) keeps its path through the mirror's reference diode and the VB branch stays on. At tt the sum of IBIAS and the bias cell's own current in the primitives' sign-off (376.3 uA) gives 0.626 mA, 0.4 % under the bench. The VB branch is not gated by EN: gating it would put VB's settling after EN into the start-up, which no bench has measured yet; it stays on. The rows ask a span past 2.400 GHz and 2.4835 GHz, at least 20 MHz/V, at most 200 ns, at least 0.4 Vpp, at most 1.5 V and at most 5 mA; they stay open in signoff/pending until the VCO is drawn. The rule of architecture section 2.4.2, 1 % (about 24 MHz) at each ISM edge on this view before layout, holds at the five corners; the low edge at ff_cold is the closest, 1.06 % past the edge on the last code, so the drawn wiring must not fall much below the estimate of 100 fF on each tank node, because less capacitance raises this edge; more capacitance lowers it and takes from the margin at the high edge instead. With the tiling's tank of 2.05 nH the same bench missed 2.400 GHz at ff_cold by 45.5 MHz, and 2.19 nH with 126 devices cleared the bench by 35.2 MHz but not the tiling's margin over the band on L (doc/band_tiling_attempts.rst, attempts 6 to 8). The transients run 2.4 % to 3.1 % above the AC resonance of the same point at the chain ends.
 
 On the view the swing runs 10 % (ss_cold) to 52 % (ff_cold) above the sizing code's estimate for a fully switched pair, (4 / pi) I Rp at the least Rp (26 % to 79 % on the bare schematic), and at tt, ff_cold and ff_hot it passes the 1.0 Vpp at which the pair's collector-base junctions open, with a peak Vce of at most 0.938 V against the 1.5 V row. The least swing, 0.729 Vpp at ss_hot, keeps 82 % over the 0.4 Vpp row, so the tail current of 2.000 mA stands. The settled bases that the cover bench sets by .ic were checked once against a 2 us transient whose bases sink on their own, at ff_hot, code 0, vtune_lo, where they sink fastest (doc/vco_settled_bases.csv, `flow/settled_check.py` on the header and netlist of that corner's cover folder, 2026-12-25, on the view of attempt 6, the tiling's tank of 2.05 nH): 2.723267 GHz from the .ic against 2.723870 GHz over the last 20 periods of the 2 us run, 0.60 MHz apart against the 5 MHz allowed. The computed base (0.174 V) lies 11 mV under the long run's settled mean (0.185 V), and the long run's frequency stops moving within about 200 ns. The long run took 79 minutes on one core beside other runs. The cover bench's 5 ps step was held against 2 ps at tt, code 4, vtune_hi (doc/vco_cover_step.csv, `flow/step_check.py`, the tank of attempt 7): 2.459999 GHz against 2.461041 GHz, 0.042 % apart against the 0.1 % allowed, 48 s against 108 s. The fault tail_half (tests/faults/tail_half.patch: every second output unit of the tail mirror a dummy, in both generators; its build draws and extracts the VCO's primitives again and rebuilds the view) drops the swing to 0.308 Vpp at ss_hot on the view (0.431 Vpp at ss_cold, the next lowest), and the sign-off catches it.
 
